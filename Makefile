@@ -1,0 +1,58 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+
+cells := $(basename $(notdir $(wildcard cells/*.sch)))
+netlists := $(cells:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists cosim clean
+all: netlists cosim
+
+# netlists of the leaf cells
+netlists: $(netlists)
+
+cells/lna_caps.sch: cells/lna_caps.py
+	python3 cells/lna_caps.py > $@
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(BUILD)/xschem) $<
+	@test -s $@
+
+# decimator for ngspice's d_cosim, run through ivlng
+cosim: $(BUILD)/cosim/decimator.vvp
+
+$(BUILD)/cosim/decimator.vvp: rtl/decimator_cosim.sv rtl/decimator.sv
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Wall -s decimator_cosim -o $@ $^
+
+clean:
+	rm -rf $(BUILD)
+
+# python packages of the benches, the model and the tests
+VENV := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: venv test check demo
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest matplotlib
+	touch $@
+
+test: venv all
+	python -m pytest -q tests
+
+# every configuration in signoff/, then the open rows
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# whole channel at the typical corner, words and their plot
+demo: venv all
+	signoff sim signoff/channel.toml channel --corner typ
+	@mkdir -p $(BUILD)/demo
+	cp $(BUILD)/signoff/channel.sim.channel/spec/channel/typ/words.txt $(BUILD)/demo/words.txt
+	python scripts/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png

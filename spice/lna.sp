@@ -1,0 +1,33 @@
+.subckt lna VDD VSS INP INN OUTP OUTN VCML IB_LNA SETTLE PR_BIASP PR_BIASN
+xota VDD VSS XP XN OUTP OUTN OUTP OUTN VCML IB_LNA lna_ota
+xcaps INP INN XP XN OUTP OUTN VSS lna_caps
+
+* pseudo-resistors, three balanced elements per side
+xrp1 XP MP1 VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrp2 MP1 MP2 VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrp3 MP2 OUTN VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrn1 XN MN1 VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrn2 MN1 MN2 VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrn3 MN2 OUTP VDD VSS PR_BIASP PR_BIASN pseudo_res
+
+* settle switches across cf
+xsp XP OUTN SETTLE VSS settle_switch
+xsn XN OUTP SETTLE VSS settle_switch
+
+* output load, sets the upper edge and the cmfb margin
+xclp OUTP VSS cap_cmim w=100u l=100u m=1
+xcln OUTN VSS cap_cmim w=100u l=100u m=1
+xcld OUTP OUTN cap_cmim w=73u l=73u m=1
+
+* estimated wire loads
+cwxp XP VSS 5f
+cwxn XN VSS 5f
+cwxop XP OUTN 0.3f
+cwxon XN OUTP 0.3f
+cwop OUTP VSS 10f
+cwon OUTN VSS 10f
+cwmp1 MP1 VSS 1f
+cwmp2 MP2 VSS 1f
+cwmn1 MN1 VSS 1f
+cwmn2 MN2 VSS 1f
+.ends

@@ -1,0 +1,44 @@
+# dilsig-spike
+
+dilsig-spike is one recording channel of an implanted 16-channel cortical neural recording chip on IHP SG13G2. A microwire electrode drives a 40 dB capacitive-feedback LNA whose high-pass corner is set by trimmed MOS pseudo-resistors. A second-order switched-capacitor delta-sigma modulator clocked at 3.2 MHz converts the LNA output, and a sinc3 decimator that divides by 64 delivers 19-bit words at 50 kHz. The pseudo-resistors take their gate bias from a diode-connected replica fed by a 4-bit current DAC, and the production trim procedure that chooses the code is part of the IP. The channel runs from 1.2 V (1.08 to 1.32 V) over 20 to 50 C.
+
+```
+ INP --electrode--+--Cin--+                      OUTP      +------------ modulator ------------+
+                  |   X   +-- lna_ota --------+----------->| integ1 -> integ2 -> comparator -> sr |--BS--> decimator --> word[18:0], valid
+ INN --electrode--+--Cin--+   (CT CMFB)       +----------->|   ^ 1-bit DAC from VREFP, VREFN  <--+          |
+                  Cf || 3 x pseudo_res, settle switch OUTN +----------------^-------------------+      SETTLE (to lna)
+        hp_bias: TRIM[3:0] -> current DAC -> replica -> PR_BIASP, PR_BIASN      clock_gen: CLK -> P1 P1D P2 P2D and complements
+        bias_gen: IBIAS -> mirrors for every OTA and hp_bias, VCML
+```
+
+## Results
+
+RESULTS
+
+## Fresh machine
+
+Two commands, each run from a clone on a machine with the tools of the `chip` kind (ngspice with d_cosim, xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`) and the `signoff` command:
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the netlists and the decimator, runs the whole channel at the typical corner, and leaves the words (`build/demo/words.txt`) and a plot of them (`build/demo/words.png`) |
+| `make check` | runs the project's tests and `signoff run` on every configuration in `signoff/` |
+
+Both create a Python environment in `build/venv` with the packages that the benches and tests import. `.ci/run` installs the system packages, then runs `make check` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification on the project's benches. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, which holds the rows not met yet with their best figures and every part of the specification not built yet.
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| `cells/` | leaf cells as xschem schematics; `lna_caps.sch` is typed out by `lna_caps.py` |
+| `spice/` | hand-written SPICE levels: lna, integrator, modulator, channel |
+| `rtl/` | the decimator in SystemVerilog and its d_cosim wrapper |
+| `benches/` | ngspice decks and the scripts that measure their figures |
+| `model/` | the Python model of the loop |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts and the logic; `tests/cases/` holds their inputs |
+| `doc/` | design review, design notes |
