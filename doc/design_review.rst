@@ -16,7 +16,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - A pseudo-resistor stack with one fixed gate voltage is one long device. At 2 mV and 1 kHz the corner seen by the tone moves to 660 to 950 Hz at slow and HD3 reaches -19 to -27 dB.
      - fatal
      - Balanced element (pseudo_res) whose gates and well follow its own midpoint through a level shift biased from the replica current.
-     - lna_thd bench at slow (lna_thd.thd_db, printed). The model's SNDR from the element's I-V is not built yet and is listed in signoff/pending.
+     - lna_thd bench at slow (thd_db, printed), which has no figure yet because the LNA operating point at slow does not converge. The model's SNDR from the element's I-V is not built yet. Both are listed in signoff/pending.
    * - DR-2
      - Integrator 1's switched input loads each LNA output with 12.5 MOhm, and an .ac bench cannot see it, so the gain reads high.
      - fatal
@@ -31,7 +31,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - A failed operating point becomes a short transient in ngspice, which leaves X near 0 V and the noise row optimistic.
      - serious
      - Decks set gmin and abstol to 1e-15, set .nodeset on X and the integrator nodes, and print the X guard, which fails the deck when X is more than 5 mV from VCML.
-     - tests/test_x_guard.py applies the deliberate-bug patch tests/patches/nodeset_x_zero.patch to a copy.
+     - tests/test_lna_guard.py applies the deliberate-bug patch tests/patches/nodeset_x_zero.patch to a copy. The nodeset alone does not move the operating point, so the patch also opens the pseudo-resistor path to X.
    * - DR-5
      - The thin-oxide PMOS pair can leak far more than a tenth of the element's forward current through its gates.
      - serious
@@ -56,9 +56,9 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - SETTLE leaves the LNA open loop, so a 1 mV OTA offset holds the outputs at their limits for the whole settle time and words are flagged valid while the modulator is still overloaded.
      - serious
      - SETTLE shorts each X to its own feedback output across Cf, so the OTA settles as a follower during SETTLE.
-     - stability bench prints the phase margin in the SETTLE state. A start-up run with a 3-sigma OTA offset is not built yet and is listed in signoff/pending.
+     - The stability bench prints the phase margin in the SETTLE state (settle_pm_deg), but its LNA operating point has not converged within the bench time yet. A start-up run with a 3-sigma OTA offset is not built yet. Both are listed in signoff/pending.
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
      - Three balanced elements in series per side, each with its own midpoint and level shift.
-     - lna_thd bench at slow. The SNDR row waits for the model and is listed in signoff/pending.
+     - lna_thd bench at slow, whose operating point does not converge yet. The SNDR row waits for the model. Both are listed in signoff/pending.

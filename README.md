@@ -7,13 +7,28 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
                   |   X   +-- lna_ota --------+----------->| integ1 -> integ2 -> comparator -> sr |--BS--> decimator --> word[18:0], valid
  INN --electrode--+--Cin--+   (CT CMFB)       +----------->|   ^ 1-bit DAC from VREFP, VREFN  <--+          |
                   Cf || 3 x pseudo_res, settle switch OUTN +----------------^-------------------+      SETTLE (to lna)
-        hp_bias: TRIM[3:0] -> current DAC -> replica -> PR_BIASP, PR_BIASN      clock_gen: CLK -> P1 P1D P2 P2D and complements
+        hp_bias: TRIM[3:0] -> current DAC -> level-shift bias PR_BIASP, PR_BIASN      clock_gen: CLK -> P1 P1D P2 P2D and complements
         bias_gen: IBIAS -> mirrors for every OTA and hp_bias, VCML
 ```
 
 ## Results
 
-RESULTS
+The whole channel runs on first-cut transistors at the typical corner, with the decimator co-simulated in ngspice. Every figure below comes from a schematic netlist, because no block is drawn yet, and was made by `signoff sim signoff/channel.toml BENCH --corner CORNER` on this revision. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+
+| Row | Figure | Limit | typ | slow | fast |
+|---|---|---|---|---|---|
+| lna_gain | lna.gain_db | 39 to 41 dB | 39.94 | no operating point | 39.80 |
+| lna_f_high | lna.f_high_hz | 5300 Hz or more | 8180 | no operating point | 9145 |
+| hp_corner | trim.f_low_hz | 100 to 400 Hz | 193 to 217 | not run | 227 to 267 (code 0) |
+| noise | noise.irn_uvrms | 6 uVrms or less | 4.31 | no operating point | 5.22 |
+| cmrr | cmrr.cmrr_db | 50 dB or more | 63.5 (3 samples) | not run | not run |
+| function_typ, function | channel.gain_db | 38 to 41 dB | 36.7 | 37.3 | 34.6 |
+| power | channel.power_uw | 70 uW or less (typ) | 47.8 | 40.1 | 55.5 |
+| startup | startup.settle_us | 500 us or less | stops at 216 us | stops at 68 us | 137.8 |
+| lna_pm, lna_cm_pm | stability.lna_*pm_deg | 60 deg, 45 deg | no operating point | | |
+| integrator_pm, integrator_cm_pm | stability.int_*pm_deg | 60 deg, 45 deg | 95.3, 82.0 (benches/stability_int.sp alone) | 78.9, 71.7 (alone) | 96.9, 85.4 (alone) |
+
+CPU time of the heavy benches on this machine: the channel tone run takes 39 CPU minutes at typical and about 40 at slow and fast (DR-7 budgets 20), the start-up run up to 25 CPU minutes, the lna bench 3 to 7 minutes and the trim search about 75 s a point.
 
 ## Fresh machine
 
@@ -38,7 +53,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `spice/` | hand-written SPICE levels: lna, integrator, modulator, channel |
 | `rtl/` | the decimator in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that measure their figures |
-| `model/` | the Python model of the loop |
+| `model/` | the study of the loop coefficients in Python; the model of the channel is not built yet |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the logic; `tests/cases/` holds their inputs |
-| `doc/` | design review, design notes |
+| `doc/` | design review (`design_review.rst`) and design notes of each block (`notes/`) |
