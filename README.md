@@ -28,7 +28,7 @@ The whole channel runs on first-cut transistors at the typical corner, with the 
 | lna_pm, lna_cm_pm | stability.lna_*pm_deg | 60 deg, 45 deg | no operating point | | |
 | integrator_pm, integrator_cm_pm | stability.int_*pm_deg | 60 deg, 45 deg | 95.3, 82.0 (benches/stability_int.sp alone) | 78.9, 71.7 (alone) | 96.9, 85.4 (alone) |
 
-CPU time of the heavy benches on this machine: the channel tone run takes 39 CPU minutes at typical and about 40 at slow and fast (DR-7 budgets 20), the start-up run up to 25 CPU minutes, the lna bench 3 to 7 minutes and the trim search about 75 s a point.
+The CI run of this revision (`.ci/run` on a clean clone, 8 cores) took 3262 s of wall time, 54 minutes, and ended with SIGNOFF OPEN: 1 of the 20 rows passed (power) and every other failed item is listed in `signoff/pending`. CPU time of the heavy benches on this machine: the channel tone run takes 39 CPU minutes at typical and about 40 at slow and fast (DR-7 budgets 20), the start-up run up to 25 CPU minutes, the lna bench 3 to 7 minutes and the trim search about 75 s a point.
 
 ## Fresh machine
 
