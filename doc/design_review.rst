@@ -21,7 +21,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - Integrator 1's switched input loads each LNA output with 12.5 MOhm, and an .ac bench cannot see it, so the gain reads high.
      - fatal
      - Sampling and DAC capacitors of 12.5 fF, loaded loop gain of 20 or more, Cin chosen from the loaded gain. The lna bench drives integrator 1's real switches and capacitors.
-     - lna bench (lna.gain_db, lna.loop_gain) at every corner. The loaded loop gain is 19.9 at low frequency at typical but about 7 at 1 kHz, because the 8 kHz upper edge sets the crossover. This is still open.
+     - lna bench (lna.gain_db, lna.loop_gain) at every corner. The loaded loop gain is 19.9 at low frequency at typical but about 7 at 1 kHz (lna bench, schematic), because the 8 kHz upper edge sets the crossover. This is still open.
    * - DR-3
      - After a ramp from discharged, X charges through the saturated element in about 1.5 s.
      - serious
@@ -35,7 +35,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - DR-5
      - The thin-oxide PMOS pair can leak far more than a tenth of the element's forward current through its gates.
      - serious
-     - The thin-oxide pairs leaked 14 to 51 pA at fast, so the thick-oxide pair (sg13_hv_pmos) was taken with its well on its own tail, and VCML was lowered to 0.38 V at slow to keep 0.105 V across the tail (LNA design notes, Input pair decision).
+     - The thin-oxide pairs leaked 14 to 51 pA at fast (operating-point runs of the pair, schematic), so the thick-oxide pair (sg13_hv_pmos) was taken with its well on its own tail, and VCML was lowered to 0.38 V at slow to keep 0.105 V across the tail (LNA design notes, Input pair decision).
      - lna bench prints lna.ig_over_if at every corner.
    * - DR-6
      - The law 8 + code gives 12.5 % steps, and a first-order two-tone estimate lands the trim two to three codes high.

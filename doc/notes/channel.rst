@@ -9,7 +9,7 @@ The first channel deck ran .op before the transient. Newton, gmin stepping and s
 Channel gain below the row
 --------------------------
 
-The first run at typical gave 36.7 dB from electrode to words, against 38 to 41 dB, while the lna bench alone gives 39.9 dB at its peak. The words follow a 2.5 kHz sine of about 130 mV on a falling offset. The offset is the high-pass transient that starts when SETTLE falls in the middle of a tone cycle. It decays with the 0.8 ms time constant of the corner, so a fit with a constant offset does not remove it. A fit with a slope as well gives 36.1 dB, so the transient does not explain the loss. The lna bench feeds VCML from a 0.38 V source, while bias_gen gives 0.343 V at typical. With the outputs at VCML the folded cascode's NMOS side has less room below the outputs. The slow and fast runs support this: the gain follows VCML, 37.3 dB at slow (VCML 0.383 V) and 34.6 dB at fast (VCML 0.304 V). The next step is an output common mode of its own for the LNA, higher than the input pair's. The row stays open.
+The first channel bench run at typical (schematic) gave 36.7 dB from electrode to words, against 38 to 41 dB, while the lna bench alone gives 39.9 dB at its peak. The words follow a 2.5 kHz sine of about 130 mV on a falling offset. The offset is the high-pass transient that starts when SETTLE falls in the middle of a tone cycle. It decays with the 0.8 ms time constant of the corner, so a fit with a constant offset does not remove it. A fit with a slope as well gives 36.1 dB, so the transient does not explain the loss. The lna bench feeds VCML from a 0.38 V source, while bias_gen gives 0.343 V at typical. With the outputs at VCML the folded cascode's NMOS side has less room below the outputs. The slow and fast runs support this: the gain follows VCML, 37.3 dB at slow (VCML 0.383 V) and 34.6 dB at fast (VCML 0.304 V). The next step is an output common mode of its own for the LNA, higher than the input pair's. The row stays open.
 
 Start-up transient
 ------------------
