@@ -4,16 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MD l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
@@ -53,29 +43,10 @@ C {lab_pin.sym} 920 230 0 1 {name=l33 sig_type=std_logic lab=IB_INT2}
 C {lab_pin.sym} 880 200 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 170 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 200 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MCM l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=VCML}
-C {lab_pin.sym} -20 400 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 370 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {0.5 uA for the level} -60 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MCD l=10u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l41 sig_type=std_logic lab=VCML}
-C {lab_pin.sym} 280 400 0 0 {name=l42 sig_type=std_logic lab=VCML}
-C {lab_pin.sym} 320 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {wide long diode holds VCML at 0.38 V or less at slow, the headroom of the lna input pair} 240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MCP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l45 sig_type=std_logic lab=VCML}
-C {lab_pin.sym} 580 400 0 0 {name=l46 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {holds VCML at VSS while EN is low} 540 445 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -560 0 0 {name=p3 lab=IBIAS}
 C {ipin.sym} -300 -540 0 0 {name=p4 lab=EN}
-C {opin.sym} -300 -520 0 0 {name=p5 lab=VCML}
 C {opin.sym} -300 -500 0 0 {name=p6 lab=IB_LNA}
 C {opin.sym} -300 -480 0 0 {name=p7 lab=IB_HP}
 C {opin.sym} -300 -460 0 0 {name=p8 lab=IB_INT1}

@@ -9,14 +9,10 @@ T {offset of 12 units} 60 150 0 0 0.2 0.2 {}
 T {always on, matches the trim switches' drop} 60 950 0 0 0.2 0.2 {}
 T {static trim switches} 460 310 0 0 0.2 0.2 {}
 T {en switch} 460 470 0 0 0.2 0.2 {}
-T {100 fingers of the pseudo_res source, 1 nA per finger at code 8} 460 630 0 0 0.2 0.2 {}
+T {pr_biasp diode, 100 fingers like the 2 nA element sources; short so it settles within 30 us} 460 630 0 0 0.2 0.2 {}
 T {off when en is low} 460 790 0 0 0.2 0.2 {}
-T {1 nA into the pr_biasn diode} 460 950 0 0 0.2 0.2 {}
-T {pr_biasn diode, 1 nA} 460 1110 0 0 0.2 0.2 {}
-T {1 nA through the replica} 860 -10 0 0 0.2 0.2 {}
-T {replica at the element density, 1 nA; source and well at vcml like the midpoints} 860 150 0 0 0.2 0.2 {}
-T {vpr decoupling, 0.6 pF} 840 310 0 0 0.2 0.2 {}
-T {holds the 1 nA gate against the shifters' drain swing} 840 470 0 0 0.2 0.2 {}
+T {full dac current into the pr_biasn diode} 460 950 0 0 0.2 0.2 {}
+T {pr_biasn diode, 100 fingers like the 1 nA element sinks; no capacitor on it} 460 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=10u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB_HP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB_HP}
@@ -77,7 +73,7 @@ C {lab_pin.sym} 420 450 0 1 {name=l45 sig_type=std_logic lab=PR_BIASP}
 C {lab_pin.sym} 380 480 0 0 {name=l46 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 510 0 1 {name=l47 sig_type=std_logic lab=DAC}
 C {lab_pin.sym} 420 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=M13 l=10u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=M13 l=2u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l49 sig_type=std_logic lab=PR_BIASP}
 C {lab_pin.sym} 380 640 0 0 {name=l50 sig_type=std_logic lab=PR_BIASP}
 C {lab_pin.sym} 420 610 0 1 {name=l51 sig_type=std_logic lab=VDD}
@@ -87,37 +83,20 @@ C {lab_pin.sym} 420 830 0 1 {name=l53 sig_type=std_logic lab=PR_BIASP}
 C {lab_pin.sym} 380 800 0 0 {name=l54 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 770 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 800 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=M15 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=M15 l=2u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 990 0 1 {name=l57 sig_type=std_logic lab=PR_BIASN}
 C {lab_pin.sym} 380 960 0 0 {name=l58 sig_type=std_logic lab=PR_BIASP}
 C {lab_pin.sym} 420 930 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 960 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1120 0 0 {name=M16 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1120 0 0 {name=M16 l=2u w=100u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1090 0 1 {name=l61 sig_type=std_logic lab=PR_BIASN}
 C {lab_pin.sym} 380 1120 0 0 {name=l62 sig_type=std_logic lab=PR_BIASN}
 C {lab_pin.sym} 420 1150 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1120 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M17 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l65 sig_type=std_logic lab=VPR}
-C {lab_pin.sym} 780 0 0 0 {name=l66 sig_type=std_logic lab=PR_BIASN}
-C {lab_pin.sym} 820 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=M18 l=5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 190 0 1 {name=l69 sig_type=std_logic lab=VPR}
-C {lab_pin.sym} 780 160 0 0 {name=l70 sig_type=std_logic lab=VPR}
-C {lab_pin.sym} 820 130 0 1 {name=l71 sig_type=std_logic lab=VCML}
-C {lab_pin.sym} 820 160 0 1 {name=l72 sig_type=std_logic lab=VCML}
-C {sg13g2_pr/cap_cmim.sym} 800 320 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 290 0 1 {name=l73 sig_type=std_logic lab=VPR}
-C {lab_pin.sym} 800 350 0 1 {name=l74 sig_type=std_logic lab=VCML}
-C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 450 0 1 {name=l75 sig_type=std_logic lab=PR_BIASN}
-C {lab_pin.sym} 800 510 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=IB_HP}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=EN}
-C {ipin.sym} -300 -320 0 0 {name=p5 lab=VCML}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=TRIM0}
 C {ipin.sym} -300 -280 0 0 {name=p7 lab=TRIM1}
 C {ipin.sym} -300 -260 0 0 {name=p8 lab=TRIM2}

@@ -1,18 +1,20 @@
-.subckt lna VDD VSS INP INN OUTP OUTN VCML IB_LNA SETTLE PR_BIASP PR_BIASN
-xota VDD VSS XP XN OUTP OUTN OUTP OUTN VCML IB_LNA lna_ota
+* the ota outputs have pins of their own, tied to OUTP and OUTN one level up, so that a probe can open both loops
+.subckt lna VDD VSS INP INN OTAP OTAN OUTP OUTN VCM IB_LNA SETTLE PR_BIASP PR_BIASN
+xota VDD VSS XP XN OTAP OTAN OUTP OUTN VCM IB_LNA VBL lna_ota
+xls VDD VSS OUTP OUTN LSP LSN VBL level_shift
 xcaps INP INN XP XN OUTP OUTN VSS lna_caps
 
-* pseudo-resistors, three balanced elements per side
+* pseudo-resistors, three balanced elements from each x to the opposite follower
 xrp1 XP MP1 VDD VSS PR_BIASP PR_BIASN pseudo_res
 xrp2 MP1 MP2 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrp3 MP2 OUTN VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrp3 MP2 LSN VDD VSS PR_BIASP PR_BIASN pseudo_res
 xrn1 XN MN1 VDD VSS PR_BIASP PR_BIASN pseudo_res
 xrn2 MN1 MN2 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrn3 MN2 OUTP VDD VSS PR_BIASP PR_BIASN pseudo_res
+xrn3 MN2 LSP VDD VSS PR_BIASP PR_BIASN pseudo_res
 
-* settle switches across cf
-xsp XP OUTN SETTLE VSS settle_switch
-xsn XN OUTP SETTLE VSS settle_switch
+* settle switches across the same pairs; xp to lsp would close a positive loop
+xsp XP LSN SETTLE VSS settle_switch
+xsn XN LSP SETTLE VSS settle_switch
 
 * output load, sets the upper edge and the cmfb margin
 xclp OUTP VSS cap_cmim w=100u l=100u m=1
@@ -26,6 +28,8 @@ cwxop XP OUTN 0.3f
 cwxon XN OUTP 0.3f
 cwop OUTP VSS 10f
 cwon OUTN VSS 10f
+cwlsp LSP VSS 5f
+cwlsn LSN VSS 5f
 cwmp1 MP1 VSS 1f
 cwmp2 MP2 VSS 1f
 cwmn1 MN1 VSS 1f
