@@ -14,7 +14,7 @@ vcascode sink_cascode 0 0.8
 xcascode sink_drain sink_cascode sink_source 0 sg13_lv_nmos w=1u l=1u
 vibias ibias sink_drain 0
 
-xdut vdd 0 ibias en vcml ib_lna ib_hp ib_int1 ib_int2 bias_gen
+xdut vdd 0 ibias en ib_lna ib_hp ib_int1 ib_int2 bias_gen
 
 * receiving diodes
 vlna ib_lna lna_load 0
@@ -25,10 +25,9 @@ vint1 ib_int1 int1_load 0
 xint1 int1_load int1_load 0 0 sg13_lv_nmos w=2u l=2u
 vint2 ib_int2 int2_load 0
 xint2 int2_load int2_load 0 0 sg13_lv_nmos w=2u l=2u
-ccml vcml 0 50f
 
 .control
-save v(vcml) i(vibias) i(vdd) i(vlna) i(vhp) i(vint1) i(vint2) v(ibias)
+save i(vibias) i(vdd) i(vlna) i(vhp) i(vint1) i(vint2) v(ibias)
 tran 20n 70u
 
 meas tran lna avg i(vlna) from=30u to=35u
@@ -36,10 +35,8 @@ meas tran hp avg i(vhp) from=30u to=35u
 meas tran int1 avg i(vint1) from=30u to=35u
 meas tran int2 avg i(vint2) from=30u to=35u
 meas tran reference avg i(vibias) from=30u to=35u
-meas tran cml avg v(vcml) from=30u to=35u
 meas tran idd avg i(vdd) from=30u to=35u
 meas tran off_lna max i(vlna) from=45u to=50u
-meas tran off_cml max v(vcml) from=45u to=50u
 meas tran again avg i(vlna) from=65u to=70u
 let settled = 0.9 * lna
 meas tran start when i(vlna)=$&settled rise=1
@@ -59,11 +56,9 @@ echo ib_lna_ua = $&ib_lna_ua
 echo ib_hp_ua = $&ib_hp_ua
 echo ib_int1_ua = $&ib_int1_ua
 echo ib_int2_ua = $&ib_int2_ua
-echo vcml_v = $&cml
 echo idd_ua = $&idd_ua
 echo own_ua = $&own_ua
 echo disabled_ib_lna_na = $&off_na
-echo disabled_vcml_v = $&off_cml
 echo reenabled_ib_lna_ua = $&again_ua
 echo startup_us = $&start_us
 quit

@@ -19,7 +19,7 @@ def copy_tree(target):
 
 
 def test_nodeset_at_zero_fails_the_guard(tmp_path):
-    # with the nodeset alone .op still finds X at VCML, so the patch also opens the pseudo-resistor path
+    # with the nodeset alone .op still finds X at the follower level, so the patch also opens the pseudo-resistor path
     copy = tmp_path / "copy"
     copy_tree(copy)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
