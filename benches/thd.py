@@ -46,22 +46,36 @@ def thd_db(time, value, freq, low, high):
     return 20 * np.log10(max(harmonics, 1e-30) / amplitudes[0])
 
 
+def harmonic_db(time, value, freq, order, low, high):
+    if not low <= freq <= high or not low <= order * freq <= high * (1 + 1e-9):
+        raise ValueError(f"the tone or its harmonic {order} lies outside the band")
+    amplitudes = harmonic_amplitudes(time, value, freq, high)
+    if amplitudes[0] <= 0:
+        raise ValueError("no tone in the record")
+    return 20 * np.log10(max(amplitudes[order - 1], 1e-30) / amplitudes[0])
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--file", default="lna_thd.txt")
+    parser.add_argument("--record", nargs=2, action="append", metavar=("FILE", "NAME"),
+                        help="a record and the prefix of its figures; repeat for more")
     parser.add_argument("--freq", type=float, default=1e3)
     parser.add_argument("--low", type=float, default=500.0)
     parser.add_argument("--high", type=float, default=5e3)
-    parser.add_argument("--name", default="thd_db")
     args = parser.parse_args()
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-    try:
-        time, value = read_wave(path)
-        result = thd_db(time, value, args.freq, args.low, args.high)
-    except ValueError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.name} = {result:.2f}")
+    records = args.record or [("lna_thd.txt", "")]
+    lines = []
+    for file, name in records:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), file)
+        prefix = f"{name}_" if name else ""
+        try:
+            time, value = read_wave(path)
+            lines.append(f"{prefix}thd_db = {thd_db(time, value, args.freq, args.low, args.high):.2f}")
+            lines.append(f"{prefix}hd3_db = {harmonic_db(time, value, args.freq, 3, args.low, args.high):.2f}")
+        except ValueError as error:
+            print(f"thd: {error}", file=sys.stderr)
+            return 1
+    print("\n".join(lines))
     return 0
 
 

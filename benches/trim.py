@@ -8,6 +8,7 @@ import lna_deck
 
 TARGET_HZ = 200.0
 CODES = range(16)
+UNTRIMMED = 8
 
 
 def read_response(path):
@@ -77,6 +78,8 @@ def main():
         return 1
     for each in CODES:
         print(f"# code {each}: {corners[each]:.1f} Hz at 37 C and 1.2 V")
+    print(f"untrimmed_hz = {corners[UNTRIMMED]:.1f}")
+    print(f"untrimmed_error_pct = {100 * (corners[UNTRIMMED] / TARGET_HZ - 1):.1f}")
     print(f"code = {code}")
     print(f"f_low_hz = {f_low:.1f}")
     return 0

@@ -23,10 +23,14 @@ def tone(third_db=None, second_db=None, periods=8, freq=1e3, step=2e-6):
     return time, value
 
 
-def run_script(folder):
+def run_script(folder, *args):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "thd.py")], env=env,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "thd.py"), *args], env=env,
                           capture_output=True, text=True)
+
+
+def figures(text):
+    return {name: float(number) for name, number in (line.split(" = ") for line in text.strip().splitlines())}
 
 
 def test_pure_sine_is_clean():
@@ -55,9 +59,43 @@ def test_script_reads_deck_output(tmp_path):
     np.savetxt(tmp_path / "lna_thd.txt", np.column_stack([time, value]))
     result = run_script(tmp_path)
     assert result.returncode == 0
-    name, number = result.stdout.strip().split(" = ")
-    assert name == "thd_db"
-    assert float(number) == pytest.approx(-40, abs=0.5)
+    found = figures(result.stdout)
+    assert found["thd_db"] == pytest.approx(-40, abs=0.5)
+    assert found["hd3_db"] == pytest.approx(-40, abs=0.5)
+
+
+def test_third_harmonic_alone_leaves_out_the_second():
+    time, value = tone(third_db=-60, second_db=-46)
+    assert thd.harmonic_db(time, value, 1e3, 3, 500, 5e3) == pytest.approx(-60, abs=0.3)
+    assert thd.harmonic_db(time, value, 1e3, 2, 500, 5e3) == pytest.approx(-46, abs=0.3)
+
+
+def test_records_keep_their_own_names(tmp_path):
+    for name, level in (("small.txt", -62), ("large.txt", -50)):
+        time, value = tone(third_db=level)
+        np.savetxt(tmp_path / name, np.column_stack([time, value]))
+    for order in (("small.txt", "large.txt"), ("large.txt", "small.txt")):
+        args = []
+        for file in order:
+            args += ["--record", file, file.split(".")[0]]
+        result = run_script(tmp_path, *args)
+        assert result.returncode == 0
+        found = figures(result.stdout)
+        assert found["small_hd3_db"] == pytest.approx(-62, abs=0.5)
+        assert found["large_hd3_db"] == pytest.approx(-50, abs=0.5)
+
+
+def test_one_missing_record_fails(tmp_path):
+    time, value = tone(third_db=-40)
+    np.savetxt(tmp_path / "small.txt", np.column_stack([time, value]))
+    result = run_script(tmp_path, "--record", "small.txt", "small", "--record", "large.txt", "large")
+    assert result.returncode != 0
+
+
+def test_harmonic_outside_band_fails():
+    time, value = tone(third_db=-40)
+    with pytest.raises(ValueError):
+        thd.harmonic_db(time, value, 1e3, 3, 500, 2.5e3)
 
 
 def test_missing_file_fails(tmp_path):
