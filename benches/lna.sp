@@ -2,7 +2,8 @@ lna gain and upper edge with integrator 1's switched input
 .include $ROOT/spice/lna.sp
 .include $ROOT/benches/lna_harness.sp
 .include $ROOT/benches/lna.ns
-.param amp=0.2m freq=5k
+.include $ROOT/benches/lna_copy.ns
+.param amp=0.2m freq=10k
 
 * electrodes, inp 50 mV above inn
 vinp sp 0 dc 0.05 ac 0.5 sin(0.05 {amp/2} {freq})
@@ -17,17 +18,17 @@ xs1n outn an p1 p1b vdd 0 tgate
 xs2n an acm p2 p2b vdd 0 tgate
 xcsn an cm cap_cmim w=2.85u l=2.85u m=1
 
+* the top plates float between open switches at dc, so the operating point needs a path of its own
+rap ap cm 1e12
+ran an cm 1e12
+racm acm cm 1e12
+
 * equivalent 25 MOhm per side, removed for the transient
 rload outp outn 50meg
 
 * loop gain injection
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
-
-* one element at the x level for its forward current
-vifb ifb 0 0.35
-vifa ifa ifb 0.15
-xif ifa ifb vdd 0 biasp biasn pseudo_res
 
 * copy of the ota and followers with the outputs forced 0.2 V either side of vcm
 vxt xt 0 0.35
@@ -49,7 +50,7 @@ rp2b p2bs p2b 100
 .nodeset v(ap)=0.6 v(an)=0.6 v(acm)=0.6
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) i(vifa) i(vdd)
+save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn)
 op
 echo "outp_v = $&v(outp)"
 echo "outn_v = $&v(outn)"
@@ -71,8 +72,11 @@ echo "ota_ua = $&ota_ua"
 echo "follower_ua = $&follower_ua"
 let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@n.xlna.xsp.xm1.nsg13_lv_nmos[igd]) + abs(@n.xlna.xsp.xm1.nsg13_lv_nmos[ijd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
 set leak_x_value = "$&leak_x"
+
+* the element half has the density of its replica, whose 100 fingers carry the chain current
+let i_f = abs(@n.xlna.xrp1.xm5.nsg13_lv_pmos[ids])/100
+set i_f_value = "$&i_f"
 let xlevel = v(xlna.xp)
-alter vifb dc = xlevel
 alter vxt dc = xlevel
 
 * forced outputs, both signs
@@ -271,9 +275,8 @@ if headroom < margin
 end
 let margin_mv = 1000*margin
 echo "sat_margin_mv = $&margin_mv"
-let i_f = abs(i(vifa))
-let if_pa = 1e12*i_f
-let ig_over_if = $leak_x_value/i_f
+let if_pa = 1e12*$i_f_value
+let ig_over_if = $leak_x_value/$i_f_value
 echo "if_pa = $&if_pa"
 echo "ig_over_if = $&ig_over_if"
 alter vop dc = 0.6
@@ -284,10 +287,10 @@ let g = db(v(outp)-v(outn))
 meas ac peak_db max g
 let gl = g - peak_db + 3
 meas ac edge_hz when gl=0 fall=last
-meas ac gac5k find g at=5k
+meas ac gac10k find g at=10k
 set gain_ac = "$&peak_db"
 set f_high = "$&edge_hz"
-set gain_5k = "$&gac5k"
+set gain_10k = "$&gac10k"
 let aota = abs((v(outp)-v(outn))/(v(xlna.xp)-v(xlna.xn)))
 meas ac a1k find aota at=1k
 meas ac a10 find aota at=10
@@ -308,21 +311,21 @@ echo "loop_gain = $&loop_gain"
 echo "loop_gain_dc = $&loop_gain_dc"
 
 alter rload 1e15
-tran 100n 0.25m
+tran 100n 0.12m
 let vda = v(outp)-v(outn)
 let vin = v(sp)-v(sn)
-let ws = sin(2*pi*5k*time)
-let wc = cos(2*pi*5k*time)
+let ws = sin(2*pi*10k*time)
+let wc = cos(2*pi*10k*time)
 let vas = vda*ws
 let vac = vda*wc
 let vis = vin*ws
 let vic = vin*wc
-meas tran sa integ vas from=0.05m to=0.25m
-meas tran ca integ vac from=0.05m to=0.25m
-meas tran si integ vis from=0.05m to=0.25m
-meas tran ci integ vic from=0.05m to=0.25m
+meas tran sa integ vas from=0.02m to=0.12m
+meas tran ca integ vac from=0.02m to=0.12m
+meas tran si integ vis from=0.02m to=0.12m
+meas tran ci integ vic from=0.02m to=0.12m
 let gtran = 10*log10((sa^2+ca^2)/(si^2+ci^2))
-let load_error = gtran - $gain_5k
+let load_error = gtran - $gain_10k
 echo "tran_gain_db = $&gtran"
 echo "load_error_db = $&load_error"
 if abs(load_error) < 0.1

@@ -44,7 +44,12 @@ def main():
             return 1
         cards = [re.sub(r"^\.ic ", ".nodeset ", line) for line in Path(folder, "open.ns").read_text().splitlines()
                  if line.startswith(".ic ")]
+
+    # the lna bench's copy of the ota and followers starts from the same levels
+    copy = [card.replace("v(xlna.xota.", "v(xtota.").replace("v(xlna.xls.", "v(xtls.") for card in cards
+            if "v(xlna.xota." in card or "v(xlna.xls." in card]
     (ROOT / "benches" / "lna.ns").write_text("\n".join(cards) + "\n")
+    (ROOT / "benches" / "lna_copy.ns").write_text("\n".join(copy) + "\n")
     return 0
 
 

@@ -18,7 +18,6 @@ ipn 0 outn dc 0 ac 0
 
 * integrator 1 as its equivalent 25 MOhm per side
 rload outp outn 50meg
-.nodeset v(oap)=0.6 v(oan)=0.6
 
 .control
 save v(outp) v(outn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) v(vdd) i(vpp) i(vpn)

@@ -22,3 +22,8 @@ VCML above the input pair's headroom
 ------------------------------------
 
 The thick-oxide input pair of lna_ota needs about 0.59 V of source-gate voltage at slow, so its tail runs out of headroom when VCML is above 0.38 V. The 0.45 um diode gave 0.50 V at slow. A 1.3 um by 10 um diode gives 0.382 V at slow, 0.343 V at typical and 0.305 V at fast (bias_gen bench, schematic). VCML now falls with the NMOS threshold in the direction that the PMOS pair needs.
+
+VCML removed
+------------
+
+With the LNA outputs at VCM and the input common mode set by the level-shift followers, no block uses VCML any more. Its mirror, diode and EN pull-down are removed, and with them the inverter that drove the pull-down. bias_gen now draws about 0.5 uA less.

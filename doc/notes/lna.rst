@@ -6,29 +6,89 @@ Design
 
 The LNA is a capacitive-feedback stage around ``lna_ota``. Each side has
 107 input units and one feedback unit of the ``lna_caps`` array (49.6 fF
-each, so 5.31 pF and 49.6 fF). Three balanced ``pseudo_res`` elements in
-series sit across each feedback capacitor, and an NMOS ``settle_switch``
-shorts each X to its own feedback output while SETTLE is high. The outputs
-carry 15 pF to VSS each and 8 pF between them, which set the upper edge near
-8 kHz and load the common-mode loop.
+each, so 5.31 pF and 49.6 fF). The outputs carry 15 pF to VSS each and 8 pF
+between them, which set the upper edge near 8 kHz and load the common-mode
+loop.
 
-``lna_ota`` is a folded cascode with a thick-oxide PMOS input pair
-(``sg13_hv_pmos``, 400 um by 0.5 um, bulk on its own tail) at 8 uA per side,
-thick-oxide NMOS sinks and cascodes, and continuous-time CMFB by two lv PMOS
-pairs that compare the sense pins with VCML. The sense pins are tied to the
-outputs in ``spice/lna.sp`` and kept apart in the stability testbench, which
-opens the common-mode loop there. The OTA draws about 29 uA, IB_LNA included,
-3 uA over its budget, because the pair runs at 8 uA per side for gm at 50 C.
+The outputs sit at VCM (0.6 V), and the OTA inputs sit lower, where the
+thick-oxide input pair keeps its tail saturated. The two levels are split in
+the DC path alone by ``level_shift``, two lv NMOS source followers that give
+LSP from OUTP and LSN from OUTN. Three balanced ``pseudo_res`` elements in
+series run from XP to LSN and from XN to LSP, and an NMOS ``settle_switch``
+ties the same pairs while SETTLE is high. XP drives OUTN through the
+inversion of the OTA, so its feedback capacitor goes to OUTN and its string
+to LSN. No current flows in a string at DC, so XP equals LSN and XN equals
+LSP, and the follower's gate-source voltage sets the input common mode.
 
-Each ``pseudo_res`` element is two lv PMOS halves (0.4 um by 5 um) with their
-sources and well on the midpoint M. A thick-oxide follower copies M to S, a
-matched thick-oxide diode brings S back down to T, which equals M, and a lv
-PMOS diode 125 times the element half takes G one element gate-source voltage
-below T. The chain runs at 1 nA, so the element sees the density of that
-diode whatever the signal on M. ``hp_bias`` sinks 5 nA units (12 + code of
-them) from a PMOS diode whose gate is PR_BIASP; PR_BIASN is the NMOS diode
-fed 1 nA from it. The replica (50 um by 5 um at 1 nA, source and well on
-VCML) shows the element gate-source voltage as VCML - VPR.
+.. list-table:: Levels at the operating point (lna bench, schematic)
+   :header-rows: 1
+
+   * - Node
+     - typ
+     - slow
+     - fast
+   * - OUTP, OUTN
+     - 0.599
+     - 0.596
+     - 0.600
+   * - XP, XN
+     - 0.387
+     - 0.331
+     - 0.435
+   * - TAIL
+     - 0.906
+     - 0.932
+     - 0.868
+   * - F1, F2
+     - 0.207
+     - 0.198
+     - 0.207
+   * - T1, T2
+     - 1.052
+     - 0.951
+     - 0.932
+
+``lna_ota`` is a folded cascode. The input pair is ``sg13_hv_pmos``,
+400 um by 0.5 um with its well on its own tail, at 8 uA per side from a
+tail of 128 low-density fingers. Thick-oxide NMOS sinks of 10.5 uA and
+thick-oxide NMOS cascodes fold the pair's drains onto the outputs, and lv
+PMOS cascodes and top sources close each branch at 2.5 uA. The top sources
+are split into a fixed 1.5 uA from VBP and a 1 uA share from the CMFB.
+
+The PMOS cascode bias VCP comes from a self-cascode replica (M9 and M10) fed
+0.5 uA. M10 has the cascodes' density, so the cascode sources sit at the
+replica's midpoint, and the narrow M9 sets the drop across the top sources
+to about 0.15 V. A plain diode of the same current would leave 0.25 V there
+and clip the outputs above about 0.65 V at slow.
+
+The CMFB has two lv NMOS pairs, one comparing OUTP and one OUTN with VCM,
+with their inputs at the output level. The VCM halves feed the diode CMS,
+which is mirrored 1:2 into the CMFB share of the top sources, so a high
+output common mode lowers the top current. The sense pins are tied to the
+outputs in ``spice/lna.sp``, and the OTA outputs come out on pins of their
+own (OTAP, OTAN) that the channel ties to OUTP and OUTN. The stability bench
+puts its probe between them and so opens the differential and common-mode
+loops of the same netlist.
+
+The followers are 8 um by 1 um lv NMOS at 1 uA each, sunk by thick-oxide
+NMOS at a quarter of the sink density (VBL). The follower size puts X at
+0.33 V at slow, where the pair's tail and the element gate sinks both keep
+0.1 V, and the low density keeps the sinks saturated with LS near 0.13 V at
+the low output peak.
+
+Each ``pseudo_res`` element is two lv PMOS halves (0.3 um by 2 um) with
+their sources and well on the midpoint M. A thick-oxide follower copies M to
+S, a matched thick-oxide diode brings S back down to T, which equals M, and
+the replica diode M5 (100 fingers of the element half) takes G one element
+gate-source voltage below T. The chain runs at 1 nA at code 8, so the
+element sees the density of its replica whatever the signal on M.
+
+``hp_bias`` sinks 5 nA units (12 + code of them) from the PMOS diode
+PR_BIASP, whose 100 fingers match the 2 nA element sources. A copy of the
+full DAC current feeds the NMOS diode PR_BIASN, whose 100 fingers match the
+1 nA element sinks, so neither bias node carries a capacitor or a nA
+current of its own. The replica that ``hp_bias`` kept at VCML drove nothing
+and is removed, and ``bias_gen`` no longer makes VCML.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -36,11 +96,15 @@ VCML) shows the element gate-source voltage as VCML - VPR.
    * - Cell
      - Ports
    * - lna
-     - VDD VSS INP INN OUTP OUTN VCML IB_LNA SETTLE PR_BIASP PR_BIASN
-   * - hp_bias
-     - VDD VSS IB_HP EN VCML TRIM0 TRIM1 TRIM2 TRIM3 PR_BIASP PR_BIASN
+     - VDD VSS INP INN OTAP OTAN OUTP OUTN VCM IB_LNA SETTLE PR_BIASP PR_BIASN
    * - lna_ota
-     - VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCML IB
+     - VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCM IB VBL
+   * - level_shift
+     - VDD VSS OUTP OUTN LSP LSN VBL
+   * - hp_bias
+     - VDD VSS IB_HP EN TRIM0 TRIM1 TRIM2 TRIM3 PR_BIASP PR_BIASN
+   * - bias_gen
+     - VDD VSS IBIAS EN IB_LNA IB_HP IB_INT1 IB_INT2
    * - lna_caps
      - INP INN XP XN OUTP OUTN VSS
    * - pseudo_res
@@ -48,9 +112,10 @@ VCML) shows the element gate-source voltage as VCML - VPR.
    * - settle_switch
      - A B SETTLE VSS
 
-VCML must be 0.38 V. The input pair needs about 0.59 V of source-gate voltage
-at slow and 20 C, and the tail keeps 0.105 V at 1.08 V only with X at 0.38 V.
-``hp_bias`` draws 1 nA from VCML through the replica.
+Probes of other benches use XP, XN, LSP and LSN in the lna subcircuit, and
+G inside the element instances xrp1 to xrp3 and xrn1 to xrn3 (for example
+``v(xchan.xlna.xrp1.g)``). The X guard is the larger of abs(XP - LSN) and
+abs(XN - LSP), 5 mV at most.
 
 Input pair decision
 -------------------
@@ -81,143 +146,70 @@ headroom.
 
 Every lv pair leaks 5 to 70 times a tenth of the element forward current, and
 its gate current depends on the drain voltage through the gate-drain
-overlap, so it can't be cancelled over the corners. The hv pair was taken,
-with VCML lowered from 0.45 V to 0.38 V so that its tail keeps 0.105 V at
-slow. The element forward current is 11 pA at typical (three elements per
-side raise it threefold over one), and the summed gate and junction leakage
-on X is 0.003 of it.
+overlap, so it can't be cancelled over the corners. The hv pair was taken.
+Its tail needs X at 0.385 V or less at slow, which the followers now give.
+
+Operating point
+---------------
+
+The LNA has a second DC solution with X near VSS, where the element gates
+cannot fall below VSS and the elements are off. From rough nodesets Newton
+either lands there or needs minutes. Every LNA deck therefore includes
+``benches/lna.ns``, the open-loop solution at slow that
+``benches/lna_nodeset.py`` finds by a DC sweep of SETTLE from VDD to 0, each
+step starting from the last (about 75 CPU s). From it the operating point
+converges in 1 to 3 s at typ, slow and fast. The file must be made again
+(``python3 benches/lna_nodeset.py``) after any change of the LNA's cells, and
+``tests/patches/nodeset_x_zero.patch`` with it. The X guard then fails any
+deck whose operating point is not the intended one.
 
 Results
 -------
 
-Figures are from the schematic at code 8 unless trimmed. A dash marks a run
-whose operating point did not converge (see the operating point below).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figure
-     - typ
-     - fast
-     - slow
-   * - lna
-     - gain_db
-     - 39.94
-     - 39.80
-     - \-
-   * - lna
-     - f_high_hz
-     - 8111
-     - 9145
-     - \-
-   * - lna
-     - loop_gain (1 kHz)
-     - 7.2
-     - 8.1
-     - \-
-   * - lna
-     - loop_gain_dc
-     - 19.9
-     - 17.6
-     - \-
-   * - lna
-     - load_error_db (switched load against 25 MOhm, 5 kHz)
-     - -0.034
-     - 0.013
-     - \-
-   * - lna
-     - ig_over_if
-     - 0.0034
-     - 0.0058
-     - \-
-   * - trim
-     - code, f_low_hz
-     - 8, 193 to 217
-     - 0, 267 (50 C, 1.32 V)
-     - \-
-   * - noise
-     - irn_uvrms (lna, kT/C)
-     - 4.31 (4.22, 0.89)
-     - 5.22 (5.14, 0.95)
-     - \-
-   * - cmrr
-     - cmrr_db, worst of 3 samples
-     - 63.5
-     - \-
-     - \-
-
-At fast the untrimmed corner is 349 Hz, 75 % above 200 Hz, and code 0 still
-gives 238 Hz at 37 C. The element halves are 0.4 um wide and the level-shift
-diode has 10 um fingers, so the two don't track over process as a replica
-should. Equal finger widths are the next step.
+RESULTS_TABLE
 
 Design failures
 ---------------
 
 Gate current of an lv pair
-   See the decision above. The thick-oxide pair costs headroom, so VCML is
-   0.38 V.
+   See the decision above.
 
-Mirror errors in weak inversion
-   The first OTA used lv NMOS mirrors 2 um long at 0.5 uA per square. Drain
-   voltage differences of 0.3 V moved their currents by 15 to 45 %, and the
-   narrow IB diode against wide fingers added more. The sinks, cascodes,
-   diodes and the DAC are now thick-oxide NMOS, 8 um to 10 um long, with
-   equal finger widths.
+Outputs at the input common mode
+   The first design held its outputs at VCML (0.34 to 0.38 V), where the
+   NMOS side of the folded cascode clipped at 0.29 V: 39.17 dB and HD3 of
+   -37 dB at 2 mV at typical. The outputs now sit at VCM and the followers
+   shift the level down to X.
 
-Common-mode error at slow
-   With the fixed sinks mirrored from the IB_LNA diode and the tail from the
-   PMOS reference, the CMFB had to absorb the NMOS to PMOS ratio and left the
-   outputs 9 mV low at slow. The sinks now come from an NMOS diode fed by the
-   PMOS reference, and the error is 4 mV at slow.
+PMOS headroom at 0.8 V
+   With a plain diode for VCP the top sources took 0.25 V and the outputs
+   left saturation above about 0.65 V at slow. The self-cascode replica and
+   low-density top sources (0.125 uA a finger) leave 0.15 V across the
+   sources and at least 21 mV of margin on every device with the outputs
+   0.2 V either side of VCM at typ.
 
-Low output resistance
-   lv NMOS sinks had 3 to 5 uS of output conductance even at 8 um length,
-   which held the loaded DC gain near 550. Thick-oxide sinks and an 8 um
-   cascode raised it to about 2400.
+Follower sinks at the low output peak
+   Sinks at the sink density (0.5 uA a finger) needed 0.14 V, and LS reaches
+   about 0.13 V with the outputs at 0.4 V at slow. The follower sinks run at
+   a quarter of that density from their own diode (VBL).
 
-SETTLE switch leakage
-   The transmission gate leaked 0.42 pA into X through the PMOS gate-drain
-   overlap, with its gate at VDD. X and the outputs sit near 0.38 V, so a
-   single lv NMOS does the job and leaks 0.015 pA. It is its own leaf cell,
-   ``settle_switch``, and needs no complement.
+Element gate settling
+   The replica diode had 250 um2 of gate on a 1 nA node, which needs about
+   150 us to settle. Its area scales with the square of the length for a
+   given density, so the element and its replica are now 2 um long.
 
-Midpoint leakage
-   An lv follower on the midpoint leaked 2.3 pA through its gate-drain
-   overlap (gate at 0.38 V, drain at VSS). The follower and its matched diode
-   are thick-oxide now.
+Replica out of saturation at fast
+   With 0.4 um by 1 um halves and 125 replica fingers, the replica diode sat
+   only 12 mV below its source at fast, where a diode is not saturated, and
+   the untrimmed corner rose to 488 Hz at 50 C and 1.32 V. The halves are
+   now 0.3 um by 2 um, which raises the density and the replica's drop.
 
-Transient gain point
-   The first transient started the tone as a cosine. The step passed the
-   high-pass and decayed over a millisecond, which put a ramp into the
-   one-period window and read 0.45 dB low. The tone now starts as a sine,
-   and the point is taken at 5 kHz over one period from 0.15 ms, which keeps
-   the deck within its CPU budget. The switched load reads within 0.04 dB of
-   the 25 MOhm used in .ac.
+Conflicting nodesets
+   The stability deck first set its probe nodes to 0.6 V while the nodeset
+   file held OUTP at 0.596 V across the probe's 0 V source. The operating
+   point then did not converge within 4 minutes. The probe nodes have no
+   nodeset now.
 
-Loop gain at 1 kHz
-   An upper edge near 8 kHz set by the output load puts the loop-gain
-   crossover there, so the loop gain at 1 kHz is about 7. The figure of 20
-   holds only at low frequency, where the loaded gain is about 2400 and the
-   feedback factor 1/120 gives 19.9.
-
-Operating point
-   Newton needs up to 10^4 iterations at typical, so the decks set
-   ``itl1=100000``. At slow the operating point does not converge with
-   SETTLE low, and ngspice falls back to its transient operating point; the
-   guard then fails the deck, as it must. With SETTLE high it converges,
-   which points at the GOhm loop through the pseudo-resistors. The same
-   failure hits the stability testbench at typical and the cmrr testbench
-   under mismatch at fast, so neither has figures yet. This is open.
-
-Guard under mismatch
-   Mismatch moves X by the pair and CMFB offsets, up to 6 mV in 30 samples.
-   The cmrr testbench guards X at 20 mV, which still catches a false
-   operating point; the lna testbench keeps 5 mV.
-
-Guard test
-   With the nodeset of X at 0 V alone, .op still finds X at VCML whenever
-   Newton converges, so ``tests/patches/nodeset_x_zero.patch`` also opens
-   the pseudo-resistor path to X. The guard then reads hundreds of
-   millivolts and the deck fails.
+Transient cost of the lna bench
+   Saving device parameters for the margin check made ngspice evaluate them
+   at every time step, and the switched-load transient ran past 10 minutes.
+   Device parameters are read after each operating point without a save.
