@@ -166,7 +166,98 @@ deck whose operating point is not the intended one.
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the schematic at code 8, made by ``signoff sim
+signoff/channel.toml BENCH --corner CORNER`` on this revision. A dash marks
+a run that gave no figure. Noise is an estimate from .noise plus the
+modulator's kT/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - typ
+     - slow
+     - fast
+   * - lna
+     - peak gain by .ac with 25 MOhm per side (dB)
+     - 40.29
+     - 40.28
+     - \-
+   * - lna
+     - upper edge by .ac (Hz)
+     - 7844
+     - 7307
+     - \-
+   * - lna
+     - gain_db, f_high_hz (transient point at 10 kHz)
+     - \-
+     - \-
+     - \-
+   * - lna
+     - loop_gain_dc, loop_gain (1 kHz)
+     - 31.7, 7.41
+     - 31.7, 6.91
+     - \-
+   * - lna
+     - gm_pair_us
+     - 188
+     - 190
+     - \-
+   * - lna
+     - sat_margin_mv (outputs 0.2 V either side of VCM)
+     - 21.0
+     - 21.9
+     - \-
+   * - lna
+     - x_guard_mv
+     - 1.89
+     - 1.73
+     - \-
+   * - lna
+     - ig_over_if (if_pa)
+     - 0.0026 (10.3)
+     - 0.0006 (9.9)
+     - \-
+   * - lna
+     - ota_ua, follower_ua
+     - 25.8, 2.05
+     - 25.0, 1.99
+     - \-
+   * - lna_thd
+     - HD3 at 2 mV and 4 mV (dB)
+     - \-
+     - -56.45, -40.10
+     - \-
+   * - noise
+     - irn_uvrms (lna, kT/C)
+     - 4.33 (4.24, 0.85)
+     - 4.10
+     - 5.25 (5.17, 0.89)
+   * - cmrr
+     - cmrr_db, worst of 3 samples
+     - 76.1
+     - 71.4
+     - 75.6
+   * - stability
+     - lna_pm_deg, lna_cm_pm_deg, settle_pm_deg
+     - 90.8, 87.1, 50.1
+     - \-
+     - 89.6, 86.6, 49.5
+   * - trim
+     - corner at codes 0, 1, 2 (37 C, 1.2 V)
+     - 112.7, 120.4, 128.7 Hz
+     - \-
+     - \-
+
+The lna bench's transient point did not finish within 30 CPU minutes at
+typ, so gain_db and f_high_hz are not printed, and the slow run was stopped
+to free a core. The switched-load transient of the LNA costs about 5 CPU s a
+simulated microsecond. At slow the stability deck's operating point did not
+converge within 4 minutes, and the trim search reached only codes 0 to 2 in
+4 minutes at typ, because every code change moves the element chains away
+from the nodeset. The HD3 of -40 dB at 4 mV shows the stage near the edge of
+its swing, where the margin is 21 mV.
 
 Design failures
 ---------------
