@@ -183,12 +183,12 @@ modulator's kT/C.
      - peak gain by .ac with 25 MOhm per side (dB)
      - 40.29
      - 40.28
-     - \-
+     - 40.29
    * - lna
      - upper edge by .ac (Hz)
      - 7844
      - 7307
-     - \-
+     - 8654
    * - lna
      - gain_db, f_high_hz (transient point at 10 kHz)
      - \-
@@ -198,32 +198,32 @@ modulator's kT/C.
      - loop_gain_dc, loop_gain (1 kHz)
      - 31.7, 7.41
      - 31.7, 6.91
-     - \-
+     - 31.1, 8.35
    * - lna
      - gm_pair_us
      - 188
      - 190
-     - \-
+     - 186
    * - lna
      - sat_margin_mv (outputs 0.2 V either side of VCM)
      - 21.0
      - 21.9
-     - \-
+     - 18.6
    * - lna
      - x_guard_mv
      - 1.89
      - 1.73
-     - \-
+     - 2.64
    * - lna
      - ig_over_if (if_pa)
      - 0.0026 (10.3)
      - 0.0006 (9.9)
-     - \-
+     - 0.0108 (11.2)
    * - lna
      - ota_ua, follower_ua
      - 25.8, 2.05
      - 25.0, 1.99
-     - \-
+     - 26.3, 2.10
    * - lna_thd
      - HD3 at 2 mV and 4 mV (dB)
      - \-
@@ -250,9 +250,11 @@ modulator's kT/C.
      - \-
      - \-
 
-The lna bench's transient point did not finish within 30 CPU minutes at
-typ, so gain_db and f_high_hz are not printed, and the slow run was stopped
-to free a core. The switched-load transient of the LNA costs about 5 CPU s a
+At fast and hot with the low supply (ff, 1.08 V, 50 C, lna bench with
+``--at vdd=1.08``) the margin is 16.3 mV, gm 182 uS, X 0.428 V and the
+loaded loop gain 29.3. The lna bench's transient point did not finish within
+30 CPU minutes at typ, so gain_db and f_high_hz are not printed, and the
+slow and fast runs were stopped in their transients to free a core. The switched-load transient of the LNA costs about 5 CPU s a
 simulated microsecond. At slow the stability deck's operating point did not
 converge within 4 minutes, and the trim search reached only codes 0 to 2 in
 4 minutes at typ, because every code change moves the element chains away
