@@ -226,9 +226,9 @@ modulator's kT/C.
      - 26.3, 2.10
    * - lna_thd
      - HD3 at 2 mV and 4 mV (dB)
-     - \-
+     - -57.79, -48.65
      - -56.45, -40.10
-     - \-
+     - -52.75, -43.66
    * - noise
      - irn_uvrms (lna, kT/C)
      - 4.33 (4.24, 0.85)
@@ -258,8 +258,9 @@ slow and fast runs were stopped in their transients to free a core. The switched
 simulated microsecond. At slow the stability deck's operating point did not
 converge within 4 minutes, and the trim search reached only codes 0 to 2 in
 4 minutes at typ, because every code change moves the element chains away
-from the nodeset. The HD3 of -40 dB at 4 mV shows the stage near the edge of
-its swing, where the margin is 21 mV.
+from the nodeset. The HD3 of -40 dB at 4 mV at slow shows the stage near the edge of
+its swing, where the margin is 21 mV. The 2 mV row holds at slow alone, and
+fast reads 2.3 dB worse than the row's limit, which is not yet explained.
 
 Design failures
 ---------------
