@@ -31,9 +31,12 @@ iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
 * copy of the ota and followers with the outputs forced 0.2 V either side of vcm
+* its supply is switched off before the transient, because with its loops held open it needs
+* about 40 newton iterations a timepoint at abstol 1e-15
+vddcopy vddcopy 0 {vdd}
 vxt xt 0 0.35
-xtota vdd 0 xt xt otp otn otp otn cm ib_int1 vblt lna_ota
-xtls vdd 0 otp otn lstp lstn vblt level_shift
+xtota vddcopy 0 xt xt otp otn otp otn cm ib_int1 vblt lna_ota
+xtls vddcopy 0 otp otn lstp lstn vblt level_shift
 vop otp 0 0.6
 von otn 0 0.6
 
@@ -311,7 +314,11 @@ echo "loop_gain = $&loop_gain"
 echo "loop_gain_dc = $&loop_gain_dc"
 
 alter rload 1e15
-tran 100n 0.12m
+alter vddcopy dc = 0
+alter vxt dc = 0
+alter vop dc = 0
+alter von dc = 0
+tran 100n 0.22m
 let vda = v(outp)-v(outn)
 let vin = v(sp)-v(sn)
 let ws = sin(2*pi*10k*time)
@@ -320,10 +327,10 @@ let vas = vda*ws
 let vac = vda*wc
 let vis = vin*ws
 let vic = vin*wc
-meas tran sa integ vas from=0.02m to=0.12m
-meas tran ca integ vac from=0.02m to=0.12m
-meas tran si integ vis from=0.02m to=0.12m
-meas tran ci integ vic from=0.02m to=0.12m
+meas tran sa integ vas from=0.12m to=0.22m
+meas tran ca integ vac from=0.12m to=0.22m
+meas tran si integ vis from=0.12m to=0.22m
+meas tran ci integ vic from=0.12m to=0.22m
 let gtran = 10*log10((sa^2+ca^2)/(si^2+ci^2))
 let load_error = gtran - $gain_10k
 echo "tran_gain_db = $&gtran"

@@ -49,7 +49,21 @@ def netlist():
     return text
 
 
-def circuit(code, noisy=True, vdd="{vdd}"):
+# bias and element nodes of the nodeset, which hold only at code 8
+CODE_NODES = re.compile(r"v\((?:biasp|biasn|xhp\.|xlna\.xr[pn]\d)")
+
+
+def nodesets(code_nodes=True):
+    text = NODESET.read_text()
+    if code_nodes:
+        return f".include {NODESET}"
+    kept = [line for line in text.splitlines() if not CODE_NODES.search(line)]
+    if len(kept) == len(text.splitlines()):
+        raise SimulationError(f"{NODESET} names no bias or element node")
+    return "\n".join(kept)
+
+
+def circuit(code, noisy=True, vdd="{vdd}", code_nodes=True):
     text = HARNESS.read_text()
     for bit in range(4):
         text, count = re.subn(rf"(?m)^vt{bit} t{bit} 0 .*$", f"vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}", text)
@@ -61,7 +75,7 @@ def circuit(code, noisy=True, vdd="{vdd}"):
         if count != 4:
             raise SimulationError(f"{HARNESS} has not the four electrode resistors")
     lines = [f".include {ROOT / 'spice' / 'lna.sp'}", text, LOAD.format(noisy="" if noisy else "noisy=0"),
-             f".include {NODESET}"]
+             nodesets(code_nodes)]
     return "\n".join(lines)
 
 

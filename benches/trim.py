@@ -43,7 +43,8 @@ def nearest_code(corners, target=TARGET_HZ):
 
 
 def sweep_deck(codes):
-    lines = ["trim search", lna_deck.header(temp=37, vdd=1.2), lna_deck.netlist(), lna_deck.circuit(0, vdd="1.2")]
+    lines = ["trim search", lna_deck.header(temp=37, vdd=1.2), lna_deck.netlist(),
+             lna_deck.circuit(0, vdd="1.2", code_nodes=False)]
     lines.append(".control")
     lines.append("save v(outp) v(outn)")
     for code in codes:
@@ -57,7 +58,7 @@ def sweep_deck(codes):
 
 
 def check_deck(code, temp, vdd):
-    lines = ["trim check", lna_deck.header(temp=temp, vdd=vdd), lna_deck.netlist(), lna_deck.circuit(code)]
+    lines = ["trim check", lna_deck.header(temp=temp, vdd=vdd), lna_deck.netlist(), lna_deck.circuit(code, code_nodes=False)]
     lines += [".control", "save v(outp) v(outn)", "ac dec 40 10 100k", "let mag = abs(v(outp)-v(outn))",
               "wrdata check.txt mag", ".endc", ".end"]
     return "\n".join(lines) + "\n"
