@@ -24,7 +24,11 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 * electrode models, INP 50 mV above INN
-vtone tone 0 sin(50m 2m 2.5k 0)
+* settle falls on the 256th rising clk edge after rst_n rises, 259 clock periods into the run,
+* and the tone starts there at zero phase
+.param release = 80.9375u
+.csparam release = {release}
+vtone tone 0 sin(50m 2m 2.5k {release})
 rsp tone ep 10k
 cep ep inp 1n
 rlp ep inp 100meg
@@ -47,20 +51,45 @@ csettle settle 0 20f
 
 .control
 save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml)
-option xtrtol=7
-tran 20n 480u uic
+* trap with xmu below 0.5 damps the stiff internal gate nodes of the kit's models, which plain
+* trap leaves ringing until the step collapses, and xtrtol keeps the trtol of 7 that xspice lowers to 1
+option xtrtol=7 reltol=1e-3 method=trap xmu=0.45
+tran 20n 541.5u uic
 
-* X against VCML when settle is released
-meas tran release when v(settle)=0.5 fall=1
-meas tran xp_release find v(xchan.xlna.xp) at=$&release
-meas tran xn_release find v(xchan.xlna.xn) at=$&release
-meas tran vcml_release find v(xchan.vcml) at=$&release
+* settle release at the tone start
+let settle_fall = -1
+meas tran settle_fall when v(settle)=0.5 fall=1
+if settle_fall < 0
+  echo "channel: settle never falls"
+  quit 1
+end
+if abs(settle_fall - release) > 10n
+  echo "channel: settle falls at $&settle_fall, not at the tone start"
+  quit 1
+end
+
+* X against VCML at the release
+let xp_release = -1
+let xn_release = -1
+let vcml_release = -1
+meas tran xp_release find v(xchan.xlna.xp) at=$&settle_fall
+meas tran xn_release find v(xchan.xlna.xn) at=$&settle_fall
+meas tran vcml_release find v(xchan.vcml) at=$&settle_fall
+if xp_release < 0 | xn_release < 0 | vcml_release < 0
+  echo "channel: no X levels at the release"
+  quit 1
+end
 let guard_mv = 1000 * max(abs(xp_release - vcml_release), abs(xn_release - vcml_release))
 echo x_guard_mv = $&guard_mv
 
-* mean power of the supply, the references and the bias current
+* mean power of the supply, the references, VCM and the bias current
 let supply = -v(vdd) * i(vdd) - 0.9 * i(vrefp) - 0.3 * i(vrefn) - 0.6 * i(vcm)
-meas tran supply_w avg supply from=0 to=480u
+let supply_w = -1
+meas tran supply_w avg supply from=0 to=541.5u
+if supply_w < 0
+  echo "channel: no supply power"
+  quit 1
+end
 let power_uw = 1e6 * supply_w + 1.2
 echo power_uw = $&power_uw
 .endc

@@ -33,21 +33,30 @@ def read_words(path):
     return numpy.array(times) * 1e-9, numpy.array(words, dtype=float)
 
 
-def fit_amplitude(times, volts, frequency):
-    phase = 2 * math.pi * frequency * times
-    basis = numpy.column_stack([numpy.sin(phase), numpy.cos(phase), numpy.ones_like(times)])
-    (sine, cosine, offset), *_ = numpy.linalg.lstsq(basis, volts, rcond=None)
-    return math.hypot(sine, cosine), offset
+def fit_tone(times, volts, frequency, time_constant):
+    elapsed = times - times[0]
+    phase = 2 * math.pi * frequency * elapsed
+    basis = numpy.column_stack([numpy.sin(phase), numpy.cos(phase), numpy.ones_like(times),
+                                numpy.exp(-elapsed / time_constant)])
+    coefficients, _, rank, _ = numpy.linalg.lstsq(basis, volts, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the words do not separate tone, offset and decay")
+    sine, cosine, offset, decay = coefficients
+    residual = volts - basis @ coefficients
+    return math.hypot(sine, cosine), offset, decay, math.sqrt(numpy.mean(residual ** 2))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="channel gain from the decimated words")
     parser.add_argument("path", nargs="?", help="word file (default: words.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--release", type=float, required=True,
+                        help="time in us when SETTLE falls and the tone starts at zero phase")
+    parser.add_argument("--fill", type=float, default=59.0,
+                        help="us from the release to the first word whose sinc3 span follows it")
+    parser.add_argument("--corner", type=float, default=200.0, help="high-pass corner in Hz")
     parser.add_argument("--frequency", type=float, default=2.5e3, help="tone frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=2e-3, help="electrode tone, volts peak")
-    parser.add_argument("--start", type=float, default=0.0, help="first word time in us")
-    parser.add_argument("--minimum", type=int, default=10, help="fewest words to fit")
-    parser.add_argument("--density", action="store_true", help="print the mean density instead of the gain")
+    parser.add_argument("--periods", type=float, default=1.0, help="fewest tone periods to fit")
     arguments = parser.parse_args(argv)
 
     path = arguments.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "words.txt")
@@ -57,25 +66,36 @@ def main(argv=None):
         print("words: %s" % error, file=sys.stderr)
         return 1
 
-    kept = times >= arguments.start * 1e-6
-    times, words = times[kept], words[kept]
-    if len(words) < arguments.minimum:
-        print("words: %d words after %g us, %d needed" % (len(words), arguments.start, arguments.minimum),
+    # the decimator flags no word inside the fill, so an earlier word means a wrong release time
+    first = (arguments.release + arguments.fill) * 1e-6
+    if len(times) and times[0] < first:
+        print("words: word at %.3f us, before the fill ends at %.3f us" % (times[0] * 1e6, first * 1e6),
               file=sys.stderr)
         return 1
 
-    density = words / FULL_SCALE_WORD
-    if arguments.density:
-        print("words = %d" % len(words))
-        print("density = %.6f" % density.mean())
-        return 0
+    period = 1 / arguments.frequency
+    span = times[-1] - times[0] if len(times) else 0.0
+    if span < arguments.periods * period - 1e-9:
+        print("words: %d words span %.1f us, %.1f us needed" % (len(times), span * 1e6,
+              arguments.periods * period * 1e6), file=sys.stderr)
+        return 1
 
-    volts = (density - 0.5) * FULL_SCALE_VOLTS
-    amplitude, _ = fit_amplitude(times, volts, arguments.frequency)
-    if amplitude <= 0:
+    volts = (words / FULL_SCALE_WORD - 0.5) * FULL_SCALE_VOLTS
+    time_constant = 1 / (2 * math.pi * arguments.corner)
+    try:
+        amplitude, offset, decay, residual = fit_tone(times, volts, arguments.frequency, time_constant)
+    except ValueError as error:
+        print("words: %s" % error, file=sys.stderr)
+        return 1
+    if not amplitude > 0:
         print("words: no tone at %g Hz" % arguments.frequency, file=sys.stderr)
         return 1
+
     print("gain_db = %.4f" % (20 * math.log10(amplitude / arguments.amplitude)))
+    print("offset_mv = %.4f" % (1e3 * offset))
+    print("decay_mv = %.4f" % (1e3 * decay))
+    print("fit_residual_mv = %.4f" % (1e3 * residual))
+    print("fit_words = %d" % len(times))
     return 0
 
 

@@ -6,44 +6,67 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
+RELEASE_US = 80.9375
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "benches/words.py"), *map(str, arguments)],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches/words.py"), "--release", str(RELEASE_US),
+                           *map(str, arguments)], capture_output=True, text=True)
 
 
-def gain(*arguments):
+def figures(*arguments):
     result = run(*arguments)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "gain_db"
-    return float(value)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().splitlines())}
 
 
-def test_known_gain():
-    assert gain(CASES / "words_40db.txt") == pytest.approx(40, abs=0.05)
+@pytest.mark.parametrize("name", ["words_40db.txt", "words_40db_peak.txt", "words_40db_rising.txt",
+                                  "words_long.txt"])
+def test_known_gain_through_the_decay(name):
+    assert figures(CASES / name)["gain_db"] == pytest.approx(40, abs=0.01)
 
 
 def test_double_amplitude():
-    assert gain(CASES / "words_46db.txt") == pytest.approx(46.02, abs=0.05)
+    assert figures(CASES / "words_46db.txt")["gain_db"] == pytest.approx(46.02, abs=0.01)
 
 
-def test_start_time_drops_settling_words():
-    assert abs(gain(CASES / "words_settling.txt") - 40) > 0.5
-    assert gain(CASES / "words_settling.txt", "--start", 260) == pytest.approx(40, abs=0.05)
+def test_decay_sign_and_offset():
+    falling = figures(CASES / "words_40db.txt")
+    rising = figures(CASES / "words_40db_rising.txt")
+    assert falling["offset_mv"] == pytest.approx(4, abs=0.01)
+    assert rising["offset_mv"] == pytest.approx(4, abs=0.01)
+    assert falling["decay_mv"] < -30
+    assert rising["decay_mv"] > 3
+
+
+def test_corner_of_another_process():
+    assert figures(CASES / "words_40db_fast.txt")["gain_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_residual():
+    assert figures(CASES / "words_40db.txt")["fit_residual_mv"] < 0.01
+    assert figures(CASES / "words_40db_ripple.txt")["fit_residual_mv"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_electrode_amplitude_argument():
-    assert gain(CASES / "words_40db.txt", "--amplitude", 4e-3) == pytest.approx(40 - 6.02, abs=0.05)
+    assert figures(CASES / "words_40db.txt", "--amplitude", 4e-3)["gain_db"] == pytest.approx(40 - 6.02, abs=0.01)
 
 
 def test_wrong_frequency_finds_no_tone():
-    assert gain(CASES / "words_40db.txt", "--frequency", 4e3) < 30
+    assert figures(CASES / "words_40db.txt", "--frequency", 5e3)["gain_db"] < 30
 
 
-@pytest.mark.parametrize("name", ["words_bad_line.txt", "words_empty.txt", "words_few.txt", "missing.txt"])
+@pytest.mark.parametrize("name", ["words_bad_line.txt", "words_backwards.txt", "words_empty.txt",
+                                  "words_short.txt", "words_early.txt", "missing.txt"])
 def test_bad_input_fails(name):
     result = run(CASES / name)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_release_is_required():
+    result = subprocess.run([sys.executable, str(ROOT / "benches/words.py"), str(CASES / "words_40db.txt")],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
