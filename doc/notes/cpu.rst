@@ -1,36 +1,97 @@
 Simulation time of the whole channel
 ====================================
 
-A 20 us slice of the whole channel (benches/channel.sp cut short, schematic netlists of the first cut, slow corner, gear with reltol of 1e-4) took 341 CPU seconds. At that rate the 480 us tone run would take more than two CPU hours, against 20 CPU minutes in the budget.
+The channel testbench (benches/channel.sp) is one transient of every analog block on
+transistors with the decimator co-simulated in Icarus. Its cost is set by the clock edges.
+Almost every accepted timepoint falls in the first 12 ns after a CLK edge, where the clock
+generator, the comparator, the SR latch and the reference switches move one after the other,
+and the 144 ns between edges take about a dozen points. Device evaluation of the 271 PSP
+instances takes about 90 % of the time, the matrix factor and solve the rest, so the cost
+follows the number of Newton iterations.
 
-Runs of 5 us at slow, with `rusage all`, showed where the time went:
+Timed slices
+------------
+
+Each slice is benches/channel.sp cut short, run through ``signoff sim`` at the slow corner
+(ss, 1.08 V, 20 C) on schematic netlists, with ``rusage all``. Every run keeps gmin and abstol
+at 1e-15 and ``xtrtol=7``. CPU times were taken with up to six other simulations on the
+machine, so they scatter by about 15 %. The iteration counts do not.
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
+   * - Options
+     - Span (us)
+     - CPU (s)
      - Accepted timepoints
+     - Rejected timepoints
      - Newton iterations
-     - Equations
-   * - whole channel
-     - 8610
-     - 44105
-     - 1639
-   * - clock_gen and bias_gen alone
-     - 4832
-     - 28881
-     - 331
-   * - clock_gen, bias_gen and modulator
-     - 4282
-     - 29055
-     - 820
-   * - bias_gen, hp_bias and lna alone
-     - 684
-     - 2270
-     - 904
+   * - gear, reltol 1e-4 (first cut)
+     - 20
+     - 202
+     - 11968
+     - 4376
+     - 71290
+   * - trap, reltol 1e-3
+     - 0.6
+     - stops with 'timestep too small'
+     -
+     -
+     -
+   * - trap, xmu 0.45, reltol 1e-3
+     - 20
+     - 75
+     - 3889
+     - 371
+     - 23250
+   * - trap, xmu 0.3, reltol 1e-3
+     - 20
+     - 88
+     - 3781
+     - 507
+     - 24779
+   * - trap, xmu 0.45, reltol 1e-3, xtrtol 14
+     - 20
+     - 82
+     - 3389
+     - 112
+     - 20855
+   * - trap, xmu 0.45, reltol 1e-3, maximum step 100 ns
+     - 20
+     - 81
+     - 3615
+     - 395
+     - 22606
 
-Two causes were found. XSPICE lowers trtol from 7 to 1 as soon as a co-simulated device is present, which made the truncation-error control seven times stricter than in the block benches. The channel deck now sets `xtrtol=7`, which halved the timepoints (4317 in the same 5 us). The clock generator set the step count on its own, because its current-starved delay stages with capacitor loads produced slow ramps that the next gate crossed in many small steps. The cell was redrawn with fewer stages and long-channel inverters.
+The first 5 us of the slice at slow took 6079 accepted timepoints and 71 CPU seconds with gear
+and reltol 1e-4 against 21 CPU seconds with trap, xmu 0.45 and reltol 1e-3.
 
-Trapezoidal integration and reltol of 1e-3 cut the timepoints further but stopped with 'timestep too small' within 10 us, so gear with reltol of 1e-4 stays.
+Timestep failures
+-----------------
 
-With both changes the 480 us tone run at typical took 39 CPU minutes (channel bench, schematic), still about twice the budget. The bench's run limit is 80 minutes until the channel is made cheaper to simulate.
+Every sg13_lv device carries an internal gate node behind the gate contact resistance of the
+kit's models (RINT over the gate area, about 200 Ohm for a 0.5 um by 0.13 um NMOS), and an
+internal source node. With the gate capacitance this gives time constants of 0.01 to 0.1 ps,
+five orders below the clock edges. Plain trapezoidal integration does not damp such stiff
+nodes, so they ring from step to step. On the slice at slow, trap with reltol 1e-3 stopped
+with 'timestep too small' at 0.597 us, during the supply ramp, with no node named. The same
+deck with xmu 0.45 runs through, and xmu 0.5 stops at the same instant, so the ringing is the
+cause. Loosening abstol to 1e-12 or vntol to 1e-5 also let that run through, but the channel
+deck keeps both tolerances and sets xmu instead.
+
+Gear with reltol 1e-3 stopped at 52.66 us at typical, on the falling CLK edge (the ramp
+starts at 156.25 ns into the period), as the review of the first run found. Without the
+co-simulated decimator it stopped at 17.03 us, again on the falling edge, with trouble at
+node refp. A 10 pF decoupling capacitor on each reference and on VCM moved that stop, but
+with the decimator in place gear still stopped at 19.84 us, with 50 Newton iterations allowed
+instead of 10 as well. These stops were not resolved. Trap with xmu 0.45 ran the same 60 us at
+typical without a stop, so the channel deck uses it.
+
+Options of the channel deck
+---------------------------
+
+The channel deck sets its own options in its control section and leaves the configuration's
+options (gear, reltol 1e-4) to the block testbenches: ``xtrtol=7 reltol=1e-3 method=trap
+xmu=0.45``. XSPICE lowers trtol from 7 to 1 as soon as a co-simulated device is present, and
+``xtrtol=7`` restores it. Against the first cut the slice takes 3.1 times fewer accepted
+timepoints and Newton iterations and 2.7 times less CPU time.
