@@ -62,7 +62,7 @@ cw7 p2d 0 10f
 cw8 p2db 0 10f
 
 .control
-save v(vdd) v(p1) v(p1d) v(p2) v(p2d) i(vdd)
+save v(vdd) v(p1) v(p1d) v(p2) v(p2d) i(vdd) v(xdut.late1) v(xdut.late2)
 tran 50p 1.6u
 let half = v(vdd)[0] / 2
 
@@ -78,6 +78,8 @@ meas tran held max v(p1) from=1.2u to=1.6u
 meas tran held2 max v(p2) from=1.2u to=1.6u
 meas tran held3 max v(p1d) from=1.2u to=1.6u
 meas tran held4 max v(p2d) from=1.2u to=1.6u
+meas tran late1_max max v(xdut.late1) from=635n to=1260n
+meas tran late2_max max v(xdut.late2) from=635n to=1260n
 
 let gap = p2_rise - p1d_fall
 if p1_rise - p2d_fall < gap
@@ -97,6 +99,11 @@ end
 if held4 > high
   let high = held4
 end
+let overshoot = late1_max
+if late2_max > overshoot
+  let overshoot = late2_max
+end
+let overshoot_mv = 1000 * (overshoot - v(vdd)[0])
 let gap_ns = gap * 1e9
 let lag_ns = lag * 1e9
 let idd_ua = -idd * 1e6
@@ -104,6 +111,7 @@ echo nonoverlap_ns = $&gap_ns
 echo delay_ns = $&lag_ns
 echo idd_ua = $&idd_ua
 echo disabled_max_v = $&high
+echo late_overshoot_mv = $&overshoot_mv
 quit
 .endc
 .end

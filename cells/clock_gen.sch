@@ -64,12 +64,12 @@ C {lab_pin.sym} 280 500 0 0 {name=l38 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 320 500 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 530 0 1 {name=l40 sig_type=std_logic lab=P1}
 T {twice the nmos for equal edges} 240 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MN3 l=7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MN3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l41 sig_type=std_logic lab=late1}
 C {lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 620 500 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 530 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {long, so P1D falls 1 ns after P1 at fast} 540 545 0 0 0.2 0.2 {}
+T {long against CL1, so P1D falls 1 ns after P1 at fast} 540 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 500 0 0 {name=l46 sig_type=std_logic lab=P1B}
@@ -148,12 +148,12 @@ C {lab_pin.sym} 280 1000 0 0 {name=l94 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 320 1000 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1030 0 1 {name=l96 sig_type=std_logic lab=P2}
 T {twice the nmos for equal edges} 240 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN8 l=7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN8 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l97 sig_type=std_logic lab=late2}
 C {lab_pin.sym} 580 1000 0 0 {name=l98 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 620 1000 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1030 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {long, so P2D falls 1 ns after P2 at fast} 540 1045 0 0 0.2 0.2 {}
+T {long against CL2, so P2D falls 1 ns after P2 at fast} 540 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MP8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=l102 sig_type=std_logic lab=P2B}
@@ -184,6 +184,14 @@ C {lab_pin.sym} 2080 1000 0 0 {name=l118 sig_type=std_logic lab=P2DB}
 C {lab_pin.sym} 2120 1000 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1030 0 1 {name=l120 sig_type=std_logic lab=P2D}
 T {twice the nmos for equal edges} 2040 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 560 0 0 {name=CL1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 750 530 0 0 {name=l121 sig_type=std_logic lab=late1}
+C {lab_pin.sym} 750 590 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {holds late1 near VDD when P1B couples through MN3} 690 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 1060 0 0 {name=CL2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 750 1030 0 0 {name=l123 sig_type=std_logic lab=late2}
+C {lab_pin.sym} 750 1090 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {holds late2 near VDD when P2B couples through MN8} 690 1110 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=CLK}

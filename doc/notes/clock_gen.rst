@@ -59,3 +59,41 @@ same testbench.
      - 2.74
      - 1.49
      - 1.32
+
+Delay nodes pushed above VDD
+----------------------------
+
+In the whole channel the transient stopped with 'timestep too small' on the falling CLK edge,
+2.5 ns into the period at slow and within the first nanosecond at typical. In every stop
+that was saved the delay node late1 stood above VDD: 1.41 V against 1.2 V at typical (no
+decimator, gear) and 1.56 V against 1.08 V at slow (trap, xmu 0.3). When P1B rises, MP3
+turns off and the gate of the 7 um long MN3 couples the edge into late1, which carried only
+the gates of MN4 and MP4, about 3 fF. The node rose until the drain junction of MP3 to its
+well turned on, and the kit's models, which have no voltage limiting, gave Newton no
+solution at any step size. late2 takes the same kick from P2B through MN8.
+
+Each delay node now carries a 3 um by 3 um cap_cmim (about 14 fF) to VSS, and MN3 and MN8
+were shortened to 2 um, so the delay is kept while the coupling falls by more than an
+order of magnitude. The clock_gen testbench prints the overshoot of either delay node above
+VDD.
+
+.. list-table:: Schematic simulation of the cell with the delay node capacitors
+   :header-rows: 1
+
+   * - Corner
+     - Non-overlap (ns)
+     - Delayed fall (ns)
+     - Supply current (uA)
+     - Delay node above VDD (mV)
+   * - slow
+     - 3.30
+     - 2.79
+     - 0.76
+     - 29
+   * - fast
+     - 2.05
+     - 1.28
+     - 1.24
+     - 50
+
+The non-overlap at fast is 2.05 ns against the 2 ns target, so there is little margin left.
