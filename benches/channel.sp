@@ -50,10 +50,11 @@ csettle settle 0 20f
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 .control
-save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml)
+save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn)
++ v(xchan.xlna.lsp) v(xchan.xlna.lsn)
 * trap with xmu below 0.5 damps the stiff internal gate nodes of the kit's models, which plain
 * trap leaves ringing until the step collapses, and xtrtol keeps the trtol of 7 that xspice lowers to 1
-option xtrtol=7 reltol=1e-3 method=trap xmu=0.45
+option xtrtol=7 reltol=1e-3 method=trap xmu=0.3
 tran 20n 541.5u uic
 
 * settle release at the tone start
@@ -68,18 +69,20 @@ if abs(settle_fall - release) > 10n
   quit 1
 end
 
-* X against VCML at the release
+* each X against the follower of the opposite output at the release
 let xp_release = -1
 let xn_release = -1
-let vcml_release = -1
+let lsp_release = -1
+let lsn_release = -1
 meas tran xp_release find v(xchan.xlna.xp) at=$&settle_fall
 meas tran xn_release find v(xchan.xlna.xn) at=$&settle_fall
-meas tran vcml_release find v(xchan.vcml) at=$&settle_fall
-if xp_release < 0 | xn_release < 0 | vcml_release < 0
-  echo "channel: no X levels at the release"
+meas tran lsp_release find v(xchan.xlna.lsp) at=$&settle_fall
+meas tran lsn_release find v(xchan.xlna.lsn) at=$&settle_fall
+if xp_release < 0 | xn_release < 0 | lsp_release < 0 | lsn_release < 0
+  echo "channel: no X or follower levels at the release"
   quit 1
 end
-let guard_mv = 1000 * max(abs(xp_release - vcml_release), abs(xn_release - vcml_release))
+let guard_mv = 1000 * max(abs(xp_release - lsn_release), abs(xn_release - lsp_release))
 echo x_guard_mv = $&guard_mv
 
 * mean power of the supply, the references, VCM and the bias current

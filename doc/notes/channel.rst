@@ -1,6 +1,60 @@
 Whole-channel design notes
 ==========================
 
+Testbench
+---------
+
+benches/channel.sp runs the ``channel`` subcircuit on transistors with the decimator
+co-simulated in Icarus through d_cosim, in one transient of 541.5 us from a discharged state
+(uic). The supply ramps over 1 us. The references and VCM come from ideal sources through
+100 Ohm, and CLK from a 0 to VDD pulse with 1 ns edges through 1 kOhm. EN is high, the trim
+code is 8, and rst_n of the decimator rises at 1 us. The electrodes are the plan's model
+(10 kOhm in series with 1 nF shunted by 100 MOhm), with INP 50 mV above INN.
+
+The decimator's sequencer holds SETTLE high for 256 clocks after rst_n and EN are high, so
+SETTLE falls on the rising CLK edge at 80.9375 us (259 clock periods). The 2 mV-peak 2.5 kHz
+tone starts at that instant at zero phase, so the high-pass transient that the release starts
+is only about fc / f (8 %) of the tone. The deck measures the SETTLE fall and stops with an
+error when it is more than 10 ns from the tone start. The first valid word follows three
+words later, at 141.10 us, and is the first one whose sinc3 span starts at the release. The
+run ends after 21 words, one whole tone period.
+
+.. list-table:: Figures printed by the channel testbench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - channel.gain_db
+     - tone amplitude of the words over the 2 mV electrode tone
+   * - channel.fit_residual_mv
+     - rms residual of the fit, referred to the modulator input
+   * - channel.offset_mv, channel.decay_mv
+     - offset of the fit and its decay term at the first word
+   * - channel.fit_words
+     - words in the fit, 21 for one period
+   * - channel.x_guard_mv
+     - larger of \|XP - LSN\| and \|XN - LSP\| when SETTLE falls
+   * - channel.power_uw
+     - mean power over the run of VDD, VREFP, VREFN and VCM, plus 1.2 V x IBIAS
+
+Gain fit
+--------
+
+benches/words.py converts each word to a differential input (the density less 0.5, times
+1.2 V) and fits a sine and a cosine at the tone frequency, an offset and a decaying
+exponential with the time constant of a 200 Hz corner, by linear least squares over every
+word from 59 us after the release. The exponential takes both the high-pass response to the
+tone start and the step that the release of SETTLE leaves at the LNA output, so the offset is
+the final level. The gain is the amplitude of the sine and cosine over the electrode
+amplitude. A word earlier than the fill, fewer words than one tone period, or a garbled line
+fail the script. Note that d_cosim only warns when Icarus cannot open the decimator image, and
+the run then goes on without a word file, which the script refuses.
+
+The corner differs between process corners (about 190 to 270 Hz at code 8). On a synthetic
+tone of known gain the fit with the 200 Hz time constant reads 40.00 dB for a true corner of
+200 Hz and 39.997 dB for 270 Hz (tests/test_words.py), and a fit of sine and offset alone
+reads 40.54 dB on the same tone released at a peak.
+
 Operating point of the whole channel
 ------------------------------------
 

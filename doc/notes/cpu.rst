@@ -69,29 +69,35 @@ and reltol 1e-4 against 21 CPU seconds with trap, xmu 0.45 and reltol 1e-3.
 Timestep failures
 -----------------
 
-Every sg13_lv device carries an internal gate node behind the gate contact resistance of the
-kit's models (RINT over the gate area, about 200 Ohm for a 0.5 um by 0.13 um NMOS), and an
-internal source node. With the gate capacitance this gives time constants of 0.01 to 0.1 ps,
-five orders below the clock edges. Plain trapezoidal integration does not damp such stiff
-nodes, so they ring from step to step. On the slice at slow, trap with reltol 1e-3 stopped
-with 'timestep too small' at 0.597 us, during the supply ramp, with no node named. The same
-deck with xmu 0.45 runs through, and xmu 0.5 stops at the same instant, so the ringing is the
-cause. Loosening abstol to 1e-12 or vntol to 1e-5 also let that run through, but the channel
-deck keeps both tolerances and sets xmu instead.
+Two causes stopped the channel transient with 'timestep too small'.
 
-Gear with reltol 1e-3 stopped at 52.66 us at typical, on the falling CLK edge (the ramp
-starts at 156.25 ns into the period), as the review of the first run found. Without the
-co-simulated decimator it stopped at 17.03 us, again on the falling edge, with trouble at
-node refp. A 10 pF decoupling capacitor on each reference and on VCM moved that stop, but
-with the decimator in place gear still stopped at 19.84 us, with 50 Newton iterations allowed
-instead of 10 as well. These stops were not resolved. Trap with xmu 0.45 ran the same 60 us at
-typical without a stop, so the channel deck uses it.
+The first is numerical. Every sg13_lv device carries an internal gate node behind the gate
+contact resistance of the kit's models (RINT over the gate area, about 200 Ohm for a 0.5 um
+by 0.13 um NMOS), and every node held by a conducting switch or driver settles in well under
+a nanosecond, while the steps between clock edges reach 20 ns. Plain trapezoidal integration
+does not damp such stiff nodes, so they ring from step to step. On the slice at slow, trap
+with reltol 1e-3 stopped at 0.597 us, during the supply ramp, and the same deck with xmu 0.45
+ran through, while xmu 0.5 stopped at the same instant. In the quiet part of a clock period
+P1D, P1DB and the comparator outputs still alternated by up to 6 mV from one 20 ns step to
+the next, decaying by 0.82 a step as xmu 0.45 implies, so the channel deck takes xmu 0.3,
+which damps 0.43 a step. Loosening abstol to 1e-12 or vntol to 1e-5 also let the slice run
+through, but the deck keeps both.
+
+The second is in the circuit. Every other stop fell on the falling CLK edge, 0.75 to 2.5 ns
+after the ramp starts: gear with reltol 1e-3 at typical at 52.66 us (17.03 us without the
+decimator, 19.84 us with decoupled references), trap with xmu 0.45 at 289.53 us (first LNA)
+and 116.09 us (level-shifted LNA) at typical, and trap with xmu 0.3 at 29.53 us at slow. In
+each saved stop the clock generator's delay node late1 stood above VDD, up to 1.56 V at slow,
+pushed by P1B through the gate of the long delay transistor, until a drain junction began
+to conduct and Newton failed at every step size. Allowing 50 Newton iterations instead of 10
+did not help. The delay nodes now carry capacitors (clock_gen design notes, Delay nodes
+pushed above VDD).
 
 Options of the channel deck
 ---------------------------
 
 The channel deck sets its own options in its control section and leaves the configuration's
 options (gear, reltol 1e-4) to the block testbenches: ``xtrtol=7 reltol=1e-3 method=trap
-xmu=0.45``. XSPICE lowers trtol from 7 to 1 as soon as a co-simulated device is present, and
+xmu=0.3``. XSPICE lowers trtol from 7 to 1 as soon as a co-simulated device is present, and
 ``xtrtol=7`` restores it. Against the first cut the slice takes 3.1 times fewer accepted
 timepoints and Newton iterations and 2.7 times less CPU time.
