@@ -52,9 +52,9 @@ csettle settle 0 20f
 .control
 save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn)
 + v(xchan.xlna.lsp) v(xchan.xlna.lsn)
-* trap with xmu below 0.5 damps the stiff internal gate nodes of the kit's models, which plain
-* trap leaves ringing until the step collapses, and xtrtol keeps the trtol of 7 that xspice lowers to 1
-option xtrtol=7 reltol=1e-3 method=trap xmu=0.3
+* the configuration's gear and reltol stay, because looser settings stopped on clock edges,
+* and xtrtol keeps the trtol of 7 that xspice lowers to 1
+option xtrtol=7
 tran 20n 541.5u uic
 
 * settle release at the tone start

@@ -55,6 +55,14 @@ tone of known gain the fit with the 200 Hz time constant reads 40.00 dB for a tr
 200 Hz and 39.997 dB for 270 Hz (tests/test_words.py), and a fit of sine and offset alone
 reads 40.54 dB on the same tone released at a peak.
 
+Runs of the testbench
+---------------------
+
+No run of this testbench has reached its end yet, so channel.gain_db has no figure with
+the fit above. With reltol 1e-3 every run stopped with 'timestep too small' on a CLK edge
+(design notes on the simulation time, Whole runs), before the first word or soon after it.
+The deck therefore keeps the configuration's options for now.
+
 Operating point of the whole channel
 ------------------------------------
 

@@ -62,6 +62,12 @@ machine, so they scatter by about 15 %. The iteration counts do not.
      - 3615
      - 395
      - 22606
+   * - trap, xmu 0.45, reltol 1e-3, delay node capacitors, level-shifted LNA
+     - 20
+     - 72
+     - 3869
+     - 538
+     - 23843
 
 The first 5 us of the slice at slow took 6079 accepted timepoints and 71 CPU seconds with gear
 and reltol 1e-4 against 21 CPU seconds with trap, xmu 0.45 and reltol 1e-3.
@@ -79,9 +85,9 @@ does not damp such stiff nodes, so they ring from step to step. On the slice at 
 with reltol 1e-3 stopped at 0.597 us, during the supply ramp, and the same deck with xmu 0.45
 ran through, while xmu 0.5 stopped at the same instant. In the quiet part of a clock period
 P1D, P1DB and the comparator outputs still alternated by up to 6 mV from one 20 ns step to
-the next, decaying by 0.82 a step as xmu 0.45 implies, so the channel deck takes xmu 0.3,
-which damps 0.43 a step. Loosening abstol to 1e-12 or vntol to 1e-5 also let the slice run
-through, but the deck keeps both.
+the next, decaying by 0.82 a step as xmu 0.45 implies. xmu 0.3 damps 0.43 a step.
+Loosening abstol to 1e-12 or vntol to 1e-5 also let the slice run through, but every deck
+keeps both.
 
 The second is in the circuit. Every other stop fell on the falling CLK edge, 0.75 to 2.5 ns
 after the ramp starts: gear with reltol 1e-3 at typical at 52.66 us (17.03 us without the
@@ -91,13 +97,66 @@ each saved stop the clock generator's delay node late1 stood above VDD, up to 1.
 pushed by P1B through the gate of the long delay transistor, until a drain junction began
 to conduct and Newton failed at every step size. Allowing 50 Newton iterations instead of 10
 did not help. The delay nodes now carry capacitors (clock_gen design notes, Delay nodes
-pushed above VDD).
+pushed above VDD), and in the next stop at slow late1 stayed within 6 mV of VDD, but the
+runs still stopped on clock edges (Whole runs, below).
+
+Whole runs
+----------
+
+Against the first cut the last slice takes 3.0 times fewer Newton iterations and 2.8 times
+less CPU time, so the threefold cut is reached on the slice. No whole run with reltol 1e-3
+reached its end, though. Each stopped with 'timestep too small' on a CLK edge (channel
+testbench, schematic, typical unless stated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Circuit
+     - Stop (us)
+     - CPU (s)
+   * - trap, xmu 0.45, reltol 1e-3
+     - first LNA
+     - 289.53, falling edge
+     - 962
+   * - trap, xmu 0.45, reltol 1e-3
+     - level-shifted LNA
+     - 116.09, falling edge
+     - about 420
+   * - trap, xmu 0.3, reltol 1e-3, slow
+     - level-shifted LNA
+     - 29.53, falling edge
+     - 122
+   * - trap, xmu 0.3, reltol 1e-3, slow
+     - level-shifted LNA, delay node capacitors
+     - 4.53, falling edge
+     - about 20
+   * - trap, xmu 0.3, reltol 1e-3
+     - level-shifted LNA, delay node capacitors
+     - 8.91, falling edge
+     - about 35
+   * - gear, reltol 1e-3
+     - level-shifted LNA, delay node capacitors
+     - 33.75, rising edge
+     - about 180
+   * - trap, xmu 0.45, reltol 1e-3
+     - level-shifted LNA, delay node capacitors
+     - 123.13, rising edge
+     - about 430
+
+The last two stops fall exactly on the breakpoint where the CLK ramp starts. In the saved
+gear run every node was quiet at that point and the clock had not moved, yet Newton failed at
+every step from 0.1 ns down to the minimum, and ngspice named no node. The slow run
+that stopped at 4.53 us ran on past that point for 120 CPU seconds both without the
+co-simulated decimator and under gear, so the runs do not yet separate the XSPICE bridges
+from the integration. This cause is not found yet.
 
 Options of the channel deck
 ---------------------------
 
-The channel deck sets its own options in its control section and leaves the configuration's
-options (gear, reltol 1e-4) to the block testbenches: ``xtrtol=7 reltol=1e-3 method=trap
-xmu=0.3``. XSPICE lowers trtol from 7 to 1 as soon as a co-simulated device is present, and
-``xtrtol=7`` restores it. Against the first cut the slice takes 3.1 times fewer accepted
-timepoints and Newton iterations and 2.7 times less CPU time.
+Until the stops are understood the channel deck keeps the configuration's options (gear,
+reltol 1e-4) and sets only ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
+co-simulated device is present. These are the options under which the first whole run
+reached its end (480 us at typical in 39 CPU minutes, 4.9 CPU seconds a microsecond). At that
+rate the 541.5 us run takes about 45 CPU minutes at typical and more at slow, against 20 in
+the budget, so the bench's run limit is 75 minutes.
