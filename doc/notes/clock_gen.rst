@@ -75,7 +75,8 @@ solution at any step size. late2 takes the same kick from P2B through MN8.
 Each delay node now carries a 3 um by 3 um cap_cmim (about 14 fF) to VSS, and MN3 and MN8
 were shortened to 2 um, so the delay is kept while the coupling falls by more than an
 order of magnitude. The clock_gen testbench prints the overshoot of either delay node above
-VDD.
+VDD, which was 492 mV at typical, 516 mV at slow and 471 mV at fast before the change
+(clock_gen testbench, schematic).
 
 .. list-table:: Schematic simulation of the cell with the delay node capacitors
    :header-rows: 1
@@ -90,6 +91,11 @@ VDD.
      - 2.79
      - 0.76
      - 29
+   * - typ
+     - 2.46
+     - 1.78
+     - 0.92
+     - 40
    * - fast
      - 2.05
      - 1.28
