@@ -68,6 +68,12 @@ machine, so they scatter by about 15 %. The iteration counts do not.
      - 3869
      - 538
      - 23843
+   * - gear, reltol 1e-4, delay node capacitors, level-shifted LNA (channel deck as committed)
+     - 20
+     - 229
+     - 11829
+     - 4248
+     - 68653
 
 The first 5 us of the slice at slow took 6079 accepted timepoints and 71 CPU seconds with gear
 and reltol 1e-4 against 21 CPU seconds with trap, xmu 0.45 and reltol 1e-3.
