@@ -152,10 +152,11 @@ testbench, schematic, typical unless stated).
 
 The last two stops fall exactly on the breakpoint where the CLK ramp starts. In the saved
 gear run every node was quiet at that point and the clock had not moved, yet Newton failed at
-every step from 0.1 ns down to the minimum, and ngspice named no node. The slow run
-that stopped at 4.53 us ran on past that point for 120 CPU seconds both without the
-co-simulated decimator and under gear, so the runs do not yet separate the XSPICE bridges
-from the integration. This cause is not found yet.
+every step from 0.1 ns down to the minimum, and ngspice named no node. The same gear
+run with SETTLE from a plain source in place of the co-simulated decimator and its bridges
+passed 33.75 us and reached 40 us without a stop, and the slow run that stopped at 4.53 us
+ran on past that point without the decimator as well, so the bridges and the co-simulation
+take part in these stops. Their cause is not found yet.
 
 Options of the channel deck
 ---------------------------
