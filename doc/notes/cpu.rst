@@ -156,7 +156,11 @@ every step from 0.1 ns down to the minimum, and ngspice named no node. The same 
 run with SETTLE from a plain source in place of the co-simulated decimator and its bridges
 passed 33.75 us and reached 40 us without a stop, and the slow run that stopped at 4.53 us
 ran on past that point without the decimator as well, so the bridges and the co-simulation
-take part in these stops. Their cause is not found yet.
+take part in these stops. With the dac_bridge driving SETTLE through 1 kOhm instead of
+directly, the co-simulated gear run also passed 33.75 us and reached 40 us without a stop
+(190 CPU s). The bridge's output is an ideal source on the gates of the SETTLE switches, so
+the channel deck now drives SETTLE through that resistor, as it drives CLK and rst_n. A
+whole run with reltol 1e-3 and this resistor has not been made yet.
 
 Options of the channel deck
 ---------------------------
