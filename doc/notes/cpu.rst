@@ -111,7 +111,7 @@ Whole runs
 
 Against the first cut the last slice takes 3.0 times fewer Newton iterations and 2.8 times
 less CPU time, so the threefold cut is reached on the slice. No whole run with reltol 1e-3
-reached its end, though. Each stopped with 'timestep too small' on a CLK edge (channel
+reached its end, though, nor did the committed deck on the level-shifted LNA. Each stopped with 'timestep too small' on a CLK edge (channel
 testbench, schematic, typical unless stated).
 
 .. list-table::
@@ -149,8 +149,14 @@ testbench, schematic, typical unless stated).
      - level-shifted LNA, delay node capacitors
      - 123.13, rising edge
      - about 430
+   * - gear, reltol 1e-4
+     - level-shifted LNA, delay node capacitors
+     - 123.13, rising edge
+     - 1332
 
-The last two stops fall exactly on the breakpoint where the CLK ramp starts. In the saved
+The last three stops fall exactly on the breakpoint where the CLK ramp starts, and the last
+two at the same instant under different integration methods, so the trigger lies on the
+event side rather than in the integration. In the saved
 gear run every node was quiet at that point and the clock had not moved, yet Newton failed at
 every step from 0.1 ns down to the minimum, and ngspice named no node. The same gear
 run with SETTLE from a plain source in place of the co-simulated decimator and its bridges
@@ -166,7 +172,7 @@ Options of the channel deck
 ---------------------------
 
 Until the stops are understood the channel deck keeps the configuration's options (gear,
-reltol 1e-4) and sets only ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
+reltol 1e-4), which ran the first LNA to the end, and sets only ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
 co-simulated device is present. These are the options under which the first whole run
 reached its end (480 us at typical in 39 CPU minutes, 4.9 CPU seconds a microsecond). At that
 rate the 541.5 us run takes about 45 CPU minutes at typical and more at slow, against 20 in
