@@ -43,8 +43,8 @@ vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_source rst_n 1k
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
 adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
-* settle through an output resistance, because the bridge alone drives the switch gates as an
-* ideal source, and runs with it stopped on clock edges
+* settle through an output resistance, as clk and rst_n, so that the bridge is no ideal source
+* on the switch gates
 asettle [settle_d] [settle_drive] logic_out
 rsettle settle_drive settle 1k
 csettle settle 0 20f

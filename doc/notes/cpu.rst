@@ -165,8 +165,9 @@ ran on past that point without the decimator as well, so the bridges and the co-
 take part in these stops. With the dac_bridge driving SETTLE through 1 kOhm instead of
 directly, the co-simulated gear run also passed 33.75 us and reached 40 us without a stop
 (190 CPU s). The bridge's output is an ideal source on the gates of the SETTLE switches, so
-the channel deck now drives SETTLE through that resistor, as it drives CLK and rst_n. A
-whole run with reltol 1e-3 and this resistor has not been made yet.
+the channel deck now drives SETTLE through that resistor, as it drives CLK and rst_n. It is
+no cure, though. Trap with xmu 0.45 and the resistor stopped at 39.06 us at typical, again on
+the rising edge (about 250 CPU s).
 
 Options of the channel deck
 ---------------------------
