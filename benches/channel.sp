@@ -24,7 +24,11 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 * electrode models, INP 50 mV above INN
-vtone tone 0 sin(50m 2m 2.5k 0)
+* settle falls on the 256th rising clk edge after rst_n rises, 259 clock periods into the run,
+* and the tone starts there at zero phase
+.param release = 80.9375u
+.csparam release = {release}
+vtone tone 0 sin(50m 2m 2.5k {release})
 rsp tone ep 10k
 cep ep inp 1n
 rlp ep inp 100meg
@@ -39,28 +43,59 @@ vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_source rst_n 1k
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
 adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
-asettle [settle_d] [settle] logic_out
+* settle through an output resistance, as clk and rst_n, so that the bridge is no ideal source
+* on the switch gates
+asettle [settle_d] [settle_drive] logic_out
+rsettle settle_drive settle 1k
 csettle settle 0 20f
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 .control
-save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml)
+save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn)
++ v(xchan.xlna.lsp) v(xchan.xlna.lsn)
+* the configuration's gear and reltol stay, because looser settings stopped on clock edges,
+* and xtrtol keeps the trtol of 7 that xspice lowers to 1
 option xtrtol=7
-tran 20n 480u uic
+tran 20n 541.5u uic
 
-* X against VCML when settle is released
-meas tran release when v(settle)=0.5 fall=1
-meas tran xp_release find v(xchan.xlna.xp) at=$&release
-meas tran xn_release find v(xchan.xlna.xn) at=$&release
-meas tran vcml_release find v(xchan.vcml) at=$&release
-let guard_mv = 1000 * max(abs(xp_release - vcml_release), abs(xn_release - vcml_release))
+* settle release at the tone start
+let settle_fall = -1
+meas tran settle_fall when v(settle)=0.5 fall=1
+if settle_fall < 0
+  echo "channel: settle never falls"
+  quit 1
+end
+if abs(settle_fall - release) > 10n
+  echo "channel: settle falls at $&settle_fall, not at the tone start"
+  quit 1
+end
+
+* each X against the follower of the opposite output at the release
+let xp_release = -1
+let xn_release = -1
+let lsp_release = -1
+let lsn_release = -1
+meas tran xp_release find v(xchan.xlna.xp) at=$&settle_fall
+meas tran xn_release find v(xchan.xlna.xn) at=$&settle_fall
+meas tran lsp_release find v(xchan.xlna.lsp) at=$&settle_fall
+meas tran lsn_release find v(xchan.xlna.lsn) at=$&settle_fall
+if xp_release < 0 | xn_release < 0 | lsp_release < 0 | lsn_release < 0
+  echo "channel: no X or follower levels at the release"
+  quit 1
+end
+let guard_mv = 1000 * max(abs(xp_release - lsn_release), abs(xn_release - lsp_release))
 echo x_guard_mv = $&guard_mv
 
-* mean power of the supply, the references and the bias current
+* mean power of the supply, the references, VCM and the bias current
 let supply = -v(vdd) * i(vdd) - 0.9 * i(vrefp) - 0.3 * i(vrefn) - 0.6 * i(vcm)
-meas tran supply_w avg supply from=0 to=480u
+let supply_w = -1
+meas tran supply_w avg supply from=0 to=541.5u
+if supply_w < 0
+  echo "channel: no supply power"
+  quit 1
+end
 let power_uw = 1e6 * supply_w + 1.2
 echo power_uw = $&power_uw
 .endc
