@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import settle  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = str(Path(settle.__file__))
 
 
 def exponential(time, start, tau, final):
@@ -22,28 +23,58 @@ def write_table(path, names, time, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+def run(folder, *arguments):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": ""})
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"no figure {name} in {output!r}")
+
+
 def test_exponential_known_answer():
     time = np.linspace(0, 200e-6, 20001)
     value = exponential(time, 0, 10e-6, 0.6)
-    settled, final = settle.settle_time(time, value, 0, 200e-6, 10e-3, 5e-6)
+    settled, final, moved = settle.settle_time(time, value, 0, 200e-6, 10e-3, 20e-6)
     assert final == pytest.approx(0.6, abs=1e-4)
+    assert moved < 1e-6
     assert settled == pytest.approx(10e-6 * np.log(0.6 / 10e-3), rel=0.01)
 
 
 def test_time_counts_from_the_event():
     time = np.linspace(0, 300e-6, 30001)
     value = exponential(time, 100e-6, 10e-6, 0.6)
-    settled, _ = settle.settle_time(time, value, 100e-6, 300e-6, 10e-3, 5e-6)
+    settled, _, _ = settle.settle_time(time, value, 100e-6, 300e-6, 10e-3, 20e-6)
     assert settled == pytest.approx(10e-6 * np.log(0.6 / 10e-3), rel=0.01)
 
 
 def test_falling_node_settles_like_a_rising_one():
     time = np.linspace(0, 200e-6, 20001)
     rising = exponential(time, 0, 10e-6, 0.6)
-    falling = 1.2 - rising
-    up, _ = settle.settle_time(time, rising, 0, 200e-6, 10e-3, 5e-6)
-    down, _ = settle.settle_time(time, falling, 0, 200e-6, 10e-3, 5e-6)
+    up, _, _ = settle.settle_time(time, rising, 0, 200e-6, 10e-3, 20e-6)
+    down, _, _ = settle.settle_time(time, 1.2 - rising, 0, 200e-6, 10e-3, 20e-6)
     assert up == pytest.approx(down, rel=1e-6)
+
+
+def test_slow_ramp_is_not_settled():
+    # PR_BIASN at fast in the first landing: 1 mV/us from 20 us to 299 us
+    time = np.linspace(0, 300e-6, 961)
+    ramp = np.interp(time, [0, 20e-6, 299e-6, 300e-6], [0, 0.015, 0.291, 0.292])
+    settled, _, moved = settle.settle_time(time, ramp, 0, 300e-6, 10e-3, 20e-6)
+    assert settled is None
+    assert moved == pytest.approx(20e-3, rel=0.02)
+    with pytest.raises(settle.SettleError):
+        settle.worst_settling(["pr_biasn"], time, ramp[:, None], [(0, 300e-6)])
+
+
+def test_exponential_too_slow_for_the_window_is_not_settled():
+    time = np.linspace(0, 150e-6, 1501)
+    value = exponential(time, 0, 100e-6, 0.3)
+    settled, _, _ = settle.settle_time(time, value, 0, 150e-6, 10e-3, 20e-6)
+    assert settled is None
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -71,18 +102,108 @@ def test_worst_segment_in_both_orders(late_first):
 
 def test_command_prints_figure(tmp_path):
     time = np.linspace(0, 200e-6, 2001)
-    write_table(tmp_path / "startup.txt", ["v(a)"], time, [exponential(time, 0, 10e-6, 0.6)])
-    result = subprocess.run(
-        [sys.executable, str(Path(settle.__file__)), "startup.txt", "0,200e-6"],
-        capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
-    assert result.returncode == 0
-    value = float(result.stdout.split("settle_us =")[1])
-    assert value == pytest.approx(41.0, rel=0.02)
+    write_table(tmp_path / "startup.txt", ["a"], time, [exponential(time, 0, 10e-6, 0.6)])
+    result = run(tmp_path, "startup.txt", "first:0,200e-6")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "settle_us") == pytest.approx(41.0, rel=0.02)
+    assert figure(result.stdout, "first_a_us") == pytest.approx(41.0, rel=0.02)
 
 
-@pytest.mark.parametrize("case", ["settle_garbled.txt", "settle_no_header.txt", "missing.txt"])
-def test_bad_input_fails(case):
-    result = subprocess.run(
-        [sys.executable, str(Path(settle.__file__)), case, "0,1e-3"],
-        capture_output=True, text=True, env={"SIGNOFF_DIR": str(CASES), "PATH": ""})
+def start_up(time, fall, offset, kick, tau=30e-6):
+    """A differential output that holds offset while SETTLE is high, then kicks and decays."""
+    settle_high = np.where(time < fall, 1.2, 0.0)
+    after = np.clip(time - fall, 0, None)
+    differential = offset + np.where(time < fall, 0.0, kick * np.exp(-after / tau))
+    return settle_high, differential
+
+
+def write_start_up(folder, offset, kick, words, swing=0.0):
+    time = np.linspace(0, 200e-6, 641)
+    settle_high, differential = start_up(time, 80e-6, offset, kick)
+    differential = differential + np.where((time > 30e-6) & (time < 31e-6), swing, 0.0)
+    bias = exponential(time, 0, 5e-6, 0.3)
+    write_table(folder / "startup.txt", ["bias", "dm", "settle"], time, [bias, differential, settle_high])
+    (folder / "words.txt").write_text("".join(f"{moment * 1e9:.3f} {word}\n" for moment, word in words))
+
+
+WORDS = [(60e-6, 1000), (140.1e-6, 2 ** 17 + 480), (160.1e-6, 2 ** 17 + 470)]
+ARGUMENTS = ["startup.txt", "run:0,200e-6", "--differential", "dm", "--settle", "settle", "--words", "words.txt"]
+
+
+def test_first_word_known_answer(tmp_path):
+    write_start_up(tmp_path, 2e-3, 20e-3, WORDS)
+    result = run(tmp_path, *ARGUMENTS)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "run_settle_fall_us") == pytest.approx(80, abs=0.5)
+    assert figure(result.stdout, "run_first_word_us") == pytest.approx(140.1, abs=0.01)
+    expected = 20 * np.exp(-(140.1 - 80) / 30)
+    assert figure(result.stdout, "run_first_word_error_mv") == pytest.approx(expected, rel=0.03)
+    assert figure(result.stdout, "run_hold_mv") == pytest.approx(2, rel=0.01)
+    assert figure(result.stdout, "run_first_word_mv") == pytest.approx(480 / 2 ** 18 * 1.2e3, rel=1e-3)
+
+
+def test_first_word_is_the_first_after_the_fall(tmp_path):
+    write_start_up(tmp_path, 0.0, 20e-3, [(90e-6, 2 ** 17)] + WORDS[1:])
+    result = run(tmp_path, *ARGUMENTS)
+    assert figure(result.stdout, "run_first_word_us") == pytest.approx(90, abs=0.01)
+    assert figure(result.stdout, "run_first_word_error_mv") == pytest.approx(20 * np.exp(-10 / 30), rel=0.03)
+
+
+def test_kick_not_settled_at_the_first_word_fails(tmp_path):
+    write_start_up(tmp_path, 0.0, 80e-3, WORDS)
+    result = run(tmp_path, *ARGUMENTS)
     assert result.returncode != 0
+    assert "first valid word" in result.stderr
+
+
+@pytest.mark.parametrize("swing", [8e-3, -8e-3])
+def test_output_moving_while_settle_is_high_fails(tmp_path, swing):
+    write_start_up(tmp_path, 1e-3, 5e-3, WORDS, swing)
+    result = run(tmp_path, *ARGUMENTS)
+    assert result.returncode != 0
+    assert "while SETTLE is high" in result.stderr
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_hold_takes_the_largest_magnitude(tmp_path, offset):
+    write_start_up(tmp_path, offset, 0.0, WORDS)
+    result = run(tmp_path, *ARGUMENTS)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "run_hold_mv") == pytest.approx(3, rel=0.01)
+
+
+def test_no_word_after_the_fall_fails(tmp_path):
+    write_start_up(tmp_path, 0.0, 0.0, WORDS[:1])
+    assert run(tmp_path, *ARGUMENTS).returncode != 0
+
+
+def test_settle_never_falling_fails(tmp_path):
+    time = np.linspace(0, 200e-6, 641)
+    write_table(tmp_path / "startup.txt", ["bias", "dm", "settle"], time,
+                [exponential(time, 0, 5e-6, 0.3), np.zeros_like(time), np.full_like(time, 1.2)])
+    (tmp_path / "words.txt").write_text("140000.0 131072\n")
+    assert run(tmp_path, *ARGUMENTS).returncode != 0
+
+
+@pytest.mark.parametrize("case", ["settle_garbled.txt", "settle_no_header.txt", "settle_short.txt", "missing.txt"])
+def test_bad_table_fails(case):
+    result = run(CASES, case, "run:0,100e-6")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["settle_words_garbled.txt", "missing_words.txt"])
+def test_bad_words_fail(tmp_path, case):
+    write_start_up(tmp_path, 0.0, 0.0, WORDS)
+    words = CASES / case
+    if words.exists():
+        (tmp_path / "words.txt").write_text(words.read_text())
+    else:
+        (tmp_path / "words.txt").unlink()
+    assert run(tmp_path, *ARGUMENTS).returncode != 0
+
+
+def test_segment_without_a_name_is_refused(tmp_path):
+    time = np.linspace(0, 200e-6, 2001)
+    write_table(tmp_path / "startup.txt", ["a"], time, [exponential(time, 0, 10e-6, 0.6)])
+    assert run(tmp_path, "startup.txt", "0,200e-6").returncode != 0
