@@ -105,14 +105,16 @@ def settle_edges(time, settle, start, stop, threshold):
     return times[0], times[falls[0]]
 
 
-def differential_checks(time, differential, settle, words, start, stop, threshold):
+def differential_checks(time, differential, settle, words, start, stop, threshold, hold_after=0.0):
     """Largest differential output while SETTLE is high, and its error at the first valid word.
 
     The true final value of the differential output is its value when SETTLE
     falls, because the circuit with SETTLE closed has the same DC solution.
     """
     high_from, fall = settle_edges(time, settle, start, stop, threshold)
-    held = (time >= high_from) & (time <= fall)
+    if fall <= high_from + hold_after:
+        raise SettleError(f"SETTLE falls at {fall} s, before the hold check starts")
+    held = (time >= high_from + hold_after) & (time <= fall)
     hold = np.abs(differential[held]).max()
     final = differential[held][-1]
     valid = [moment for moment, _ in words if fall < moment <= stop]
@@ -146,6 +148,7 @@ def main(argv=None):
     parser.add_argument("--settle", help="column of SETTLE")
     parser.add_argument("--words", help="file of valid words from the decimator")
     parser.add_argument("--hold", type=float, default=5e-3, help="largest differential output while SETTLE is high")
+    parser.add_argument("--hold-after", type=float, default=0.0, help="start of the hold check after each start")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
     if bool(args.differential) != bool(args.settle) or bool(args.settle) != bool(args.words):
@@ -177,7 +180,8 @@ def main(argv=None):
         if words is None:
             continue
         checks = differential_checks(time, values[:, columns[args.differential]],
-                                     values[:, columns[args.settle]], words, start, stop, args.vdd / 2)
+                                     values[:, columns[args.settle]], words, start, stop, args.vdd / 2,
+                                     args.hold_after)
         print(f"{segment}_settle_fall_us = {(checks['fall'] - start) * 1e6:.3f}")
         print(f"{segment}_first_word_us = {(checks['first_word'] - start) * 1e6:.3f}")
         print(f"{segment}_hold_mv = {checks['hold'] * 1e3:.3f}")

@@ -1,28 +1,33 @@
-start-up of the whole channel from a discharged state, decimator in d_cosim
+Start-up of the whole channel from a discharged state at codes 0 and 15, decimator in d_cosim
 .include $ROOT/spice/lna.sp
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/modulator.sp
 .include $ROOT/spice/channel.sp
 
-* supply ramp over 10 us, references and bias
-vdd vdd 0 pwl(0 0 10u {vdd})
-vrefp refp_source 0 pwl(0 0 10u 0.9)
-rrefp refp_source refp 100
-vrefn refn_source 0 pwl(0 0 10u 0.3)
-rrefn refn_source refn 100
-vcm cm_source 0 pwl(0 0 10u 0.6)
-rcm cm_source cm 100
-ibias ibias 0 1u
+.param ramp=10u release=10.5u en_fall=155u trim_step=158u en_rise=165u
 
-* clock, trim code 8, EN low from 150 us to 160 us
+* supply ramp, references, VCM and bias
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vrefp refp_source 0 pwl(0 0 {ramp} 0.9)
+rrefp refp_source refp 100
+vrefn refn_source 0 pwl(0 0 {ramp} 0.3)
+rrefn refn_source refn 100
+vcm cm_source 0 pwl(0 0 {ramp} 0.6)
+rcm cm_source cm 100
+ibias ibias 0 pwl(0 0 {ramp} 1u)
+
+* clock
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 155.25n 312.5n)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 10u {vdd} 150u {vdd} 150.01u 0 160u 0 160.01u {vdd})
+
+* code 0 for the first start, code 15 after EN is low
+ven en_source 0 pwl(0 0 {ramp} {vdd} {en_fall} {vdd} {en_fall + 10n} 0 {en_rise} 0 {en_rise + 10n} {vdd})
 ren en_source en 1k
-vtrim3 trim3 0 pwl(0 0 10u {vdd})
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
+vtrim trim_source 0 pwl(0 0 {trim_step} 0 {trim_step + 10n} {vdd})
+rtrim0 trim_source trim0 1k
+rtrim1 trim_source trim1 1k
+rtrim2 trim_source trim2 1k
+rtrim3 trim_source trim3 1k
 
 * electrode models, INP 50 mV above INN
 vtone tone 0 50m
@@ -35,8 +40,8 @@ rln en_electrode inn 100meg
 
 xchan vdd 0 inp inn clk refp refn cm ibias en trim0 trim1 trim2 trim3 settle bs channel
 
-* decimator, reset held until the supply is up
-vrst rst_source 0 pwl(0 0 12u 0 12.01u {vdd})
+* decimator, reset released after the supply ramp
+vrst rst_source 0 pwl(0 0 {release} 0 {release + 10n} {vdd})
 rrst rst_source rst_n 1k
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
 adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
@@ -47,19 +52,37 @@ csettle settle 0 20f
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 .control
-save v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.pr_biasp) v(xchan.pr_biasn) v(xchan.vcml)
+save v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml) v(xchan.pr_biasp) v(xchan.pr_biasn)
++ v(xchan.xlna.xrp1.g) v(xchan.xlna.xrp2.g) v(xchan.xlna.xrp3.g) v(xchan.xlna.xrn1.g) v(xchan.xlna.xrn2.g) v(xchan.xlna.xrn3.g)
 + v(xchan.outp) v(xchan.outn) v(xchan.xmod.out1p) v(xchan.xmod.out1n) v(xchan.xmod.out2p) v(xchan.xmod.out2n)
 + v(xchan.ib_lna) v(xchan.ib_hp) v(xchan.ib_int1) v(xchan.ib_int2)
 option xtrtol=7
-tran 312.5n 300u uic
+tran 312.5n 310u uic
 
-* one sample a clock period, always at the rising clock edge, so switching ripple is left out
+* one sample a clock period, at the rising clock edge, so switching ripple is left out
 linearize
+let xp = v(xchan.xlna.xp)
+let xn = v(xchan.xlna.xn)
+let vcml = v(xchan.vcml)
+let pr_biasp = v(xchan.pr_biasp)
+let pr_biasn = v(xchan.pr_biasn)
+let g_rp1 = v(xchan.xlna.xrp1.g)
+let g_rp2 = v(xchan.xlna.xrp2.g)
+let g_rp3 = v(xchan.xlna.xrp3.g)
+let g_rn1 = v(xchan.xlna.xrn1.g)
+let g_rn2 = v(xchan.xlna.xrn2.g)
+let g_rn3 = v(xchan.xlna.xrn3.g)
 let lna_cm = (v(xchan.outp) + v(xchan.outn)) / 2
+let lna_dm = v(xchan.outp) - v(xchan.outn)
 let int1_cm = (v(xchan.xmod.out1p) + v(xchan.xmod.out1n)) / 2
 let int2_cm = (v(xchan.xmod.out2p) + v(xchan.xmod.out2n)) / 2
+let ib_lna = v(xchan.ib_lna)
+let ib_hp = v(xchan.ib_hp)
+let ib_int1 = v(xchan.ib_int1)
+let ib_int2 = v(xchan.ib_int2)
+let settle_level = v(settle)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.pr_biasp) v(xchan.pr_biasn) v(xchan.vcml) lna_cm int1_cm int2_cm v(xchan.ib_lna) v(xchan.ib_hp) v(xchan.ib_int1) v(xchan.ib_int2)
+wrdata startup.txt xp xn vcml pr_biasp pr_biasn g_rp1 g_rp2 g_rp3 g_rn1 g_rn2 g_rn3 lna_cm lna_dm int1_cm int2_cm ib_lna ib_hp ib_int1 ib_int2 settle_level
 .endc
 .end

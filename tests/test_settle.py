@@ -117,10 +117,10 @@ def start_up(time, fall, offset, kick, tau=30e-6):
     return settle_high, differential
 
 
-def write_start_up(folder, offset, kick, words, swing=0.0):
+def write_start_up(folder, offset, kick, words, swing=0.0, swing_at=30e-6):
     time = np.linspace(0, 200e-6, 641)
     settle_high, differential = start_up(time, 80e-6, offset, kick)
-    differential = differential + np.where((time > 30e-6) & (time < 31e-6), swing, 0.0)
+    differential = differential + np.where((time > swing_at) & (time < swing_at + 1e-6), swing, 0.0)
     bias = exponential(time, 0, 5e-6, 0.3)
     write_table(folder / "startup.txt", ["bias", "dm", "settle"], time, [bias, differential, settle_high])
     (folder / "words.txt").write_text("".join(f"{moment * 1e9:.3f} {word}\n" for moment, word in words))
@@ -162,6 +162,16 @@ def test_output_moving_while_settle_is_high_fails(tmp_path, swing):
     result = run(tmp_path, *ARGUMENTS)
     assert result.returncode != 0
     assert "while SETTLE is high" in result.stderr
+
+
+def test_swing_before_the_hold_check_is_left_out(tmp_path):
+    write_start_up(tmp_path, 1e-3, 5e-3, WORDS, 8e-3, swing_at=5e-6)
+    assert run(tmp_path, *ARGUMENTS).returncode != 0
+    result = run(tmp_path, *ARGUMENTS, "--hold-after", "10e-6")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "run_hold_mv") == pytest.approx(1, rel=0.01)
+    late = run(tmp_path, *ARGUMENTS, "--hold-after", "4e-6")
+    assert late.returncode != 0
 
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
