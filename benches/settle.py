@@ -79,8 +79,11 @@ def settle_time(time, value, start, stop, band, window):
 
 
 def segment_settling(names, time, values, start, stop, band=10e-3, window=20e-6):
-    return [(name,) + settle_time(time, values[:, index], start, stop, band, window)[::2]
-            for index, name in enumerate(names)]
+    results = []
+    for index, name in enumerate(names):
+        settled, _, moved = settle_time(time, values[:, index], start, stop, band, window)
+        results.append((name, settled, moved))
+    return results
 
 
 def worst_settling(names, time, values, segments, band=10e-3, window=20e-6):
@@ -117,10 +120,10 @@ def differential_checks(time, differential, settle, words, start, stop, threshol
     held = (time >= high_from + hold_after) & (time <= fall)
     hold = np.abs(differential[held]).max()
     final = differential[held][-1]
-    valid = [moment for moment, _ in words if fall < moment <= stop]
+    valid = [(moment, word) for moment, word in words if fall < moment <= stop]
     if not valid:
         raise SettleError(f"no valid word between {fall} and {stop} s")
-    first, word = next((moment, word) for moment, word in words if moment == valid[0])
+    first, word = valid[0]
     at_word = np.interp(first, time, differential)
     word_volts = (word / WORD_FULL_SCALE - 0.5) * DIFFERENTIAL_SPAN
     return {"hold": hold, "fall": fall, "first_word": first,

@@ -32,7 +32,7 @@ def times(body):
     params = {}
     for line in re.findall(r"(?m)^\.param\s+(.*)$", body):
         params.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
-    stop = re.search(r"(?m)^tran\s+\S+\s+(\S+)\s+uic\s*$", body)
+    stop = re.search(r"(?m)^tran\s+\S+\s+(\S+)(\s+\S+\s+\S+)?\s+uic\s*$", body)
     if not stop or not {"ramp", "en_fall", "en_rise"} <= params.keys():
         raise SimulationError("startup deck lacks its tran line, its supply ramp or its EN times")
     moments = {name: spice_number(params[name]) for name in ("ramp", "en_fall", "en_rise")}
@@ -101,7 +101,7 @@ def deck(offset_volts=None, device=None):
     if offset_volts is not None:
         moments = times(body)
         stop = f"{moments['en_fall'] * 1e6:g}u"
-        body = re.sub(r"(?m)^tran\s+(\S+)\s+\S+\s+uic", rf"tran \1 {stop} uic", body)
+        body = re.sub(r"(?m)^tran\s+(\S+)\s+\S+((\s+\S+\s+\S+)?\s+uic)", rf"tran \1 {stop}\2", body)
         body = body.replace("\ntran ", f"\nalter @n.{device}[delvto]={offset_volts:.6e}\n"
                             f"print @n.{device}[delvto]\ntran ", 1)
     return "\n".join([title, environment_file("SIGNOFF_HEADER"), netlist(), body])

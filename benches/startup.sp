@@ -57,7 +57,10 @@ save v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml) v(xchan.pr_biasp)
 + v(xchan.outp) v(xchan.outn) v(xchan.xmod.out1p) v(xchan.xmod.out1n) v(xchan.xmod.out2p) v(xchan.xmod.out2n)
 + v(xchan.ib_lna) v(xchan.ib_hp) v(xchan.ib_int1) v(xchan.ib_int2)
 option xtrtol=7
-tran 312.5n 310u uic
+
+* the step is capped at 20 ns, because longer steps across the comparator's slow decisions
+* during the supply ramp end in 'timestep too small'
+tran 312.5n 310u 0 20n uic
 
 * one sample a clock period, at the rising clock edge, so switching ripple is left out
 linearize
