@@ -9,7 +9,7 @@ import settle
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-CELLS = ("lna_ota", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
+CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
          "int_ota", "tgate", "comparator", "sr_latch", "clock_gen")
 
 # the offset run costs a whole-channel transient, so it is made at one corner alone

@@ -52,7 +52,7 @@ csettle settle 0 20f
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 .control
-save v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.vcml) v(xchan.pr_biasp) v(xchan.pr_biasn)
+save v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.xlna.lsp) v(xchan.xlna.lsn) v(xchan.pr_biasp) v(xchan.pr_biasn)
 + v(xchan.xlna.xrp1.g) v(xchan.xlna.xrp2.g) v(xchan.xlna.xrp3.g) v(xchan.xlna.xrn1.g) v(xchan.xlna.xrn2.g) v(xchan.xlna.xrn3.g)
 + v(xchan.outp) v(xchan.outn) v(xchan.xmod.out1p) v(xchan.xmod.out1n) v(xchan.xmod.out2p) v(xchan.xmod.out2n)
 + v(xchan.ib_lna) v(xchan.ib_hp) v(xchan.ib_int1) v(xchan.ib_int2)
@@ -66,7 +66,8 @@ tran 312.5n 310u 0 20n uic
 linearize
 let xp = v(xchan.xlna.xp)
 let xn = v(xchan.xlna.xn)
-let vcml = v(xchan.vcml)
+let lsp = v(xchan.xlna.lsp)
+let lsn = v(xchan.xlna.lsn)
 let pr_biasp = v(xchan.pr_biasp)
 let pr_biasn = v(xchan.pr_biasn)
 let g_rp1 = v(xchan.xlna.xrp1.g)
@@ -86,6 +87,6 @@ let ib_int2 = v(xchan.ib_int2)
 let settle_level = v(settle)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt xp xn vcml pr_biasp pr_biasn g_rp1 g_rp2 g_rp3 g_rn1 g_rn2 g_rn3 lna_cm lna_dm int1_cm int2_cm ib_lna ib_hp ib_int1 ib_int2 settle_level
+wrdata startup.txt xp xn lsp lsn pr_biasp pr_biasn g_rp1 g_rp2 g_rp3 g_rn1 g_rn2 g_rn3 lna_cm lna_dm int1_cm int2_cm ib_lna ib_hp ib_int1 ib_int2 settle_level
 .endc
 .end

@@ -47,6 +47,8 @@ The offset run stops at 155 us, after its first start.
      - Node
    * - xp, xn
      - ``xchan.xlna.xp``, ``xchan.xlna.xn``
+   * - lsp, lsn
+     - ``xchan.xlna.lsp``, ``xchan.xlna.lsn``
    * - pr_biasp, pr_biasn
      - ``xchan.pr_biasp``, ``xchan.pr_biasn``
    * - g_rp1 to g_rn3
@@ -55,8 +57,8 @@ The offset run stops at 155 us, after its first start.
      - mean and difference of ``xchan.outp`` and ``xchan.outn``
    * - int1_cm, int2_cm
      - output common mode of each integrator
-   * - vcml, ib_lna, ib_hp, ib_int1, ib_int2
-     - bias nodes of ``bias_gen``
+   * - ib_lna, ib_hp, ib_int1, ib_int2
+     - bias outputs of ``bias_gen``
    * - settle_level
      - SETTLE, from the decimator
 
