@@ -100,12 +100,11 @@ def worst_settling(names, time, values, segments, band=10e-3, window=20e-6):
 
 def settle_edges(time, settle, start, stop, threshold):
     inside = (time >= start) & (time <= stop)
-    high = settle[inside] > threshold
+    times, high = time[inside], settle[inside] > threshold
     falls = np.flatnonzero(high[:-1] & ~high[1:])
-    if not high[0] or len(falls) != 1 or high[falls[0] + 1:].any():
+    if len(falls) != 1 or high[falls[0] + 1:].any():
         raise SettleError(f"SETTLE does not fall exactly once between {start} and {stop} s")
-    times = time[inside]
-    return times[0], times[falls[0]]
+    return times[np.argmax(high)], times[falls[0]]
 
 
 def differential_checks(time, differential, settle, words, start, stop, threshold, hold_after=0.0):

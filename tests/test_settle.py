@@ -110,8 +110,11 @@ def test_command_prints_figure(tmp_path):
 
 
 def start_up(time, fall, offset, kick, tau=30e-6):
-    """A differential output that holds offset while SETTLE is high, then kicks and decays."""
-    settle_high = np.where(time < fall, 1.2, 0.0)
+    """A differential output that holds offset while SETTLE is high, then kicks and decays.
+
+    SETTLE starts low for one sample, as the bridge from the decimator does.
+    """
+    settle_high = np.where((time < fall) & (time > 0), 1.2, 0.0)
     after = np.clip(time - fall, 0, None)
     differential = offset + np.where(time < fall, 0.0, kick * np.exp(-after / tau))
     return settle_high, differential
