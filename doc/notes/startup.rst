@@ -97,3 +97,89 @@ Every device is referred to the input with a gm ratio of one, which bounds
 the loads for a pair in weak inversion. Slow is the corner where the
 input pair has the least tail headroom. The offset run is judged like the
 others, and its figures carry the prefix ``offset_``.
+
+Results
+-------
+
+Every figure below is from the schematic netlists of the level-shifted LNA
+and the rest of the channel, run by the start-up bench outside CI.
+
+.. list-table:: Slow corner, first start (code 0), reltol of 1e-3
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - PR_BIASP, PR_BIASN in the band
+     - 13.1 us, 15.0 us
+   * - X, LS and LNA output common mode in the band
+     - 20.9 us, 20.6 us, 20.6 us
+   * - bias_gen outputs in the band
+     - 7.8 to 9.4 us
+   * - element gates G
+     - not settled, falling by 57 to 61 mV over the last 20 us
+   * - integrator 1 common mode
+     - not settled, 11 mV over the last 20 us
+   * - integrator 2 common mode in the band
+     - 151.3 us
+   * - SETTLE falls, first valid word
+     - 90.3 us, 150.5 us
+   * - largest differential output while SETTLE is high
+     - 0.09 mV
+   * - differential output at the first valid word, from its final value
+     - 0.015 mV
+
+This run stopped with 'timestep too small' at 231.7 us, in the second start,
+so code 15 has no figure at slow, and the offset run with reltol of 1e-3
+stopped at 6.8 us. The transient took about 1230 CPU seconds for 231.7 us.
+
+Each element gate G sits one diode drop below its level shift, and the
+diode (30 um by 2 um, 100 fingers) and both element gates are discharged by
+the nanoampere sink alone, so G falls by about 3 mV/us at code 0 and is
+still far from its final value 65 us after SETTLE falls. The bias node
+itself settles within 15 us. The gates miss the hp_bias target (every bias
+node within 10 mV 30 us after EN at code 0), and the elements are not yet
+at their final conductance when SETTLE falls.
+
+Design failures
+---------------
+
+Settled while still ramping
+   The first measure took each node's final value as its mean over the last
+   5 us and never asked whether the node had stopped moving. At fast,
+   PR_BIASN rose at 1 mV/us from 20 us to the end of the run and still
+   counted as settled. The measure now requires the drift over the last
+   20 us to stay below the band, and the tests include that ramp.
+
+Timestep too small during the supply ramp
+   At slow with reltol of 1e-3 (the old LNA, start-up bench), ngspice took
+   steps of 31 ns while the comparator resolved slowly at VDD of 0.8 V, then
+   failed every retry down to the minimum step at 7.45 us (cause unrecorded
+   with the decimator co-simulated, trouble with node refp without it). An
+   8 us transient reproduces it in 25 CPU seconds. A step cap of 20 ns
+   removes that stop at the same cost (24 CPU seconds for the 8 us), and a
+   cap of 1 ns removes it at 3.5 times the cost, so the deck caps the step
+   at 20 ns. The cap is not enough at reltol of 1e-3, because the offset run
+   at slow with the level-shifted LNA still stopped at 6.8 us. The runs with
+   the configuration's reltol of 1e-4 passed the ramp at every corner tried.
+
+Timestep too small at a clock edge
+   The runs with the step limited only by the clock period (old LNA,
+   start-up bench) stopped exactly at the start of a rising clock edge: at
+   67.5 us at slow (216 periods) and at 124.69 us at typical (399 periods),
+   and at 122.5 us at typical with reltol of 1e-3. In each case the circuit
+   was quiet, the steps before the edge had grown to 8 to 47 ns, and every
+   step after the edge failed, from 0.1 ns down to delmin/8 (3.9e-19 s),
+   with the cause unrecorded. The stop does not come from the Newton
+   iteration limit, because itl4=100 gave the same iteration count and the
+   same stop, nor from breakpoints too close together, because minbreak=1p
+   gave the same run to the last timepoint. With the 20 ns cap and reltol of
+   1e-3 the slow run stopped at 231.72 us, 2.5 ns after a falling clock edge
+   began. The cause is not found yet.
+
+Two valid words 36 ps apart
+   The slow run logged two valid words at 150470.262 ns and 150470.298 ns,
+   with sums of 131052 and 131068, at a falling clock edge. d_cosim cannot
+   abandon a timestep, so a step rejected after the clock crossed the
+   bridge threshold hands the decimator a second pair of edges, which is the
+   likely cause. The measure takes the first word after SETTLE falls, but a
+   decimator that counts an extra clock also shortens its SETTLE period.
