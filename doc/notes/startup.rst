@@ -102,9 +102,49 @@ Results
 -------
 
 Every figure below is from the schematic netlists of the level-shifted LNA
-and the rest of the channel, run by the start-up bench outside CI.
+and the rest of the channel, run by the start-up bench outside CI. Times
+count from the start of the supply ramp for code 0 and from EN rising for
+code 15.
 
-.. list-table:: Slow corner, first start (code 0), reltol of 1e-3
+.. list-table:: Typical corner, configuration's options, 20 ns cap (3435 CPU seconds)
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - PR_BIASP, PR_BIASN in the band
+     - 11.6 us, 12.8 us
+     - 2.5 us, 3.1 us
+   * - X and LS in the band
+     - 21.3 us
+     - 10.0 us
+   * - element gates G in the band
+     - not settled, 36 to 46 mV over the last 20 us
+     - 20.3 to 23.1 us
+   * - LNA output common mode in the band
+     - 21.3 us
+     - 9.7 us
+   * - integrator 1 and 2 common modes in the band
+     - 10.9 us, 10.6 us
+     - 1.6 us, 0.3 us
+   * - bias_gen outputs in the band
+     - 7.8 to 9.1 us
+     - 0 to 1.3 us
+   * - SETTLE falls, first valid word
+     - 90.3 us, 150.5 us
+     - 80.0 us, 140.2 us
+   * - largest differential output while SETTLE is high
+     - 0.076 mV
+     - 0.001 mV
+   * - differential output at the first valid word, from its final value
+     - 0.054 mV
+     - 0.132 mV
+
+The run went through all 310 us without a stop. The second start begins
+from the state that 10 us of EN low leaves, not from a discharged one, so
+its element gates start close to their final values.
+
+.. list-table:: Slow corner, first start (code 0), 20 ns cap, reltol of 1e-3
    :header-rows: 1
 
    * - Figure
@@ -140,6 +180,37 @@ itself settles within 15 us. The gates miss the hp_bias target (every bias
 node within 10 mV 30 us after EN at code 0), and the elements are not yet
 at their final conductance when SETTLE falls.
 
+Simulation time
+---------------
+
+Each start must run through the 80 us SETTLE period and the three words
+that follow it, so one run holds about 300 us of the clocked channel, and
+EN is held low for 10 us only, while the clocks are stopped. The budget of
+5 CPU minutes a run would need about 1 CPU second a simulated microsecond.
+
+.. list-table:: Cost of the start-up transient (schematic, one thread)
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU
+   * - old LNA, typical, step limited by the clock period
+     - 124.7 us, then stopped
+     - about 1320 s (10.6 s/us)
+   * - old LNA, slow, step limited by the clock period
+     - 67.5 us, then stopped
+     - 622 s (9.2 s/us)
+   * - level-shifted LNA, slow, 20 ns cap, reltol of 1e-3
+     - 231.7 us, then stopped
+     - about 1230 s (5.3 s/us)
+   * - level-shifted LNA, typical, 20 ns cap
+     - 310 us
+     - 3435 s (11.1 s/us)
+
+The bench's run limit is set to 110 minutes, which holds the 57 CPU
+minutes of the typical run and the longer main and offset runs at slow,
+far above the budget.
+
 Design failures
 ---------------
 
@@ -160,7 +231,7 @@ Timestep too small during the supply ramp
    cap of 1 ns removes it at 3.5 times the cost, so the deck caps the step
    at 20 ns. The cap is not enough at reltol of 1e-3, because the offset run
    at slow with the level-shifted LNA still stopped at 6.8 us. The runs with
-   the configuration's reltol of 1e-4 passed the ramp at every corner tried.
+   the configuration's reltol of 1e-4 passed the ramp at typical and slow.
 
 Timestep too small at a clock edge
    The runs with the step limited only by the clock period (old LNA,
@@ -172,9 +243,10 @@ Timestep too small at a clock edge
    with the cause unrecorded. The stop does not come from the Newton
    iteration limit, because itl4=100 gave the same iteration count and the
    same stop, nor from breakpoints too close together, because minbreak=1p
-   gave the same run to the last timepoint. With the 20 ns cap and reltol of
-   1e-3 the slow run stopped at 231.72 us, 2.5 ns after a falling clock edge
-   began. The cause is not found yet.
+   gave the same run to the last timepoint. With the 20 ns cap and the
+   configuration's options the typical run went through all 310 us, but
+   with the cap and reltol of 1e-3 the slow run stopped at 231.72 us, 2.5 ns
+   after a falling clock edge began. The cause is not found yet.
 
 Two valid words 36 ps apart
    The slow run logged two valid words at 150470.262 ns and 150470.298 ns,
