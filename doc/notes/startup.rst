@@ -174,7 +174,7 @@ stopped at 6.8 us. The transient took about 1230 CPU seconds for 231.7 us.
 
 Each element gate G sits one diode drop below its level shift, and the
 diode (30 um by 2 um, 100 fingers) and both element gates are discharged by
-the nanoampere sink alone, so G falls by about 3 mV/us at code 0 and is
+the nanoampere sink alone, so G falls by 2 to 3 mV/us at code 0 and is
 still far from its final value 65 us after SETTLE falls. The bias node
 itself settles within 15 us. The gates miss the hp_bias target (every bias
 node within 10 mV 30 us after EN at code 0), and the elements are not yet
