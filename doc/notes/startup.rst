@@ -207,7 +207,11 @@ EN is held low for 10 us only, while the clocks are stopped. The budget of
      - 310 us
      - 3435 s (11.1 s/us)
 
-The bench's run limit is set to 110 minutes, which holds the 57 CPU
+The fast run with the configuration's options reached its first valid word
+(150.5 us) after about 33 CPU minutes and was stopped at 50 CPU minutes, and
+the offset run at slow had not reached its first valid word after 24 CPU
+minutes, so neither has figures yet. The bench's run limit is set to 110
+minutes, which holds the 57 CPU
 minutes of the typical run and the longer main and offset runs at slow,
 far above the budget.
 
