@@ -1,0 +1,261 @@
+Start-up design notes
+=====================
+
+Testbench
+---------
+
+The start-up testbench simulates the whole channel on transistors from a
+discharged state, with the decimator co-simulated in d_cosim. The deck is
+``benches/startup.sp`` and the command bench ``benches/startup.py`` runs it,
+adds the offset run at the slow corner and measures both with
+``benches/settle.py``. One transient holds two starts, so that codes 0 and 15
+cost a single run. Every capacitor starts discharged (``uic``), and the
+references, VCM and IBIAS ramp with the supply.
+
+.. list-table:: Sequence of the run
+   :header-rows: 1
+
+   * - Time (us)
+     - Event
+   * - 0 to 10
+     - VDD, VREFP, VREFN, VCM and IBIAS ramp from zero, EN follows VDD, code 0
+   * - 10.5
+     - rst_n of the decimator is released
+   * - 90.7
+     - SETTLE falls, 256 clocks later
+   * - 150.7
+     - first valid word, three words after SETTLE falls
+   * - 155
+     - EN falls, which ends the first start
+   * - 158
+     - TRIM steps from code 0 to code 15 while EN is low
+   * - 165
+     - EN rises, which begins the second start
+   * - 245
+     - SETTLE falls
+   * - 305
+     - first valid word
+   * - 310
+     - end of the run
+
+The offset run stops at 155 us, after its first start.
+
+.. list-table:: Probed nodes
+   :header-rows: 1
+
+   * - Column
+     - Node
+   * - xp, xn
+     - ``xchan.xlna.xp``, ``xchan.xlna.xn``
+   * - lsp, lsn
+     - ``xchan.xlna.lsp``, ``xchan.xlna.lsn``
+   * - pr_biasp, pr_biasn
+     - ``xchan.pr_biasp``, ``xchan.pr_biasn``
+   * - g_rp1 to g_rn3
+     - gate G of each element, ``xchan.xlna.xrp1.g`` to ``xchan.xlna.xrn3.g``
+   * - lna_cm, lna_dm
+     - mean and difference of ``xchan.outp`` and ``xchan.outn``
+   * - int1_cm, int2_cm
+     - output common mode of each integrator
+   * - ib_lna, ib_hp, ib_int1, ib_int2
+     - bias outputs of ``bias_gen``
+   * - settle_level
+     - SETTLE, from the decimator
+
+Settling measure
+----------------
+
+Every node is sampled once a clock period, at the rising clock edge, so the
+switching ripple is left out. For each start, the final value of a node is
+its mean over the last 20 us of that start. The value counts as final only if
+the node drifts by less than the 10 mV band over that window, taken from a
+least-squares slope. A node that still drifts fails the bench, whatever its
+settling time. Otherwise its settling time is the last sample outside the band
+around the final value, counted from the start of the supply ramp or from EN
+rising. The bench prints one figure a node and a start
+(``startup.code0_pr_biasn_us`` for example) and ``startup.settle_us`` as the
+worst of them.
+
+The differential LNA output must stay within 5 mV from 10 us after each start
+until SETTLE falls, so that a positive loop through the SETTLE switches
+(a string from XP to LSP instead of LSN) fails the bench. The first 10 us are
+left out because the OTA is not biased during the supply ramp. At the first
+valid word the differential output must be within the band of its value when
+SETTLE fell. That value is its true final value, because the circuit with
+SETTLE closed has the same DC solution as the open one, and the corner's time
+constant is far too long for a window at the end of the run to reach it.
+
+Offset run
+----------
+
+At the slow corner the bench repeats the first start with a three-sigma
+input offset on one device of the input pair (an ``alter`` of its ``delvto``
+before the transient). The offset is three times the root sum of squares of
+the threshold sigma of both pair devices and every NMOS on the pair's drains,
+each from the kit's Pelgrom coefficient over the square root of its area.
+Every device is referred to the input with a gm ratio of one, which bounds
+the loads for a pair in weak inversion. Slow is the corner where the
+input pair has the least tail headroom. The offset run is judged like the
+others, and its figures carry the prefix ``offset_``.
+
+Results
+-------
+
+Every figure below is from the schematic netlists of the level-shifted LNA
+and the rest of the channel, run by the start-up bench outside CI. Times
+count from the start of the supply ramp for code 0 and from EN rising for
+code 15.
+
+.. list-table:: Typical corner, configuration's options, 20 ns cap (3435 CPU seconds)
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - PR_BIASP, PR_BIASN in the band
+     - 11.6 us, 12.8 us
+     - 2.5 us, 3.1 us
+   * - X and LS in the band
+     - 21.3 us
+     - 10.0 us
+   * - element gates G in the band
+     - not settled, 36 to 46 mV over the last 20 us
+     - 20.3 to 23.1 us
+   * - LNA output common mode in the band
+     - 21.3 us
+     - 9.7 us
+   * - integrator 1 and 2 common modes in the band
+     - 10.9 us, 10.6 us
+     - 1.6 us, 0.3 us
+   * - bias_gen outputs in the band
+     - 7.8 to 9.1 us
+     - 0 to 1.3 us
+   * - SETTLE falls, first valid word
+     - 90.3 us, 150.5 us
+     - 80.0 us, 140.2 us
+   * - largest differential output while SETTLE is high
+     - 0.076 mV
+     - 0.001 mV
+   * - differential output at the first valid word, from its final value
+     - 0.054 mV
+     - 0.132 mV
+
+The run went through all 310 us without a stop. The second start begins
+from the state that 10 us of EN low leaves, not from a discharged one, so
+its element gates start close to their final values.
+
+.. list-table:: Slow corner, first start (code 0), 20 ns cap, reltol of 1e-3
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - PR_BIASP, PR_BIASN in the band
+     - 13.1 us, 15.0 us
+   * - X, LS and LNA output common mode in the band
+     - 20.9 us, 20.6 us, 20.6 us
+   * - bias_gen outputs in the band
+     - 7.8 to 9.4 us
+   * - element gates G
+     - not settled, falling by 57 to 61 mV over the last 20 us
+   * - integrator 1 common mode
+     - not settled, 11 mV over the last 20 us
+   * - integrator 2 common mode in the band
+     - 151.3 us
+   * - SETTLE falls, first valid word
+     - 90.3 us, 150.5 us
+   * - largest differential output while SETTLE is high
+     - 0.09 mV
+   * - differential output at the first valid word, from its final value
+     - 0.015 mV
+
+This run stopped with 'timestep too small' at 231.7 us, in the second start,
+so code 15 has no figure at slow, and the offset run with reltol of 1e-3
+stopped at 6.8 us. The transient took about 1230 CPU seconds for 231.7 us.
+
+Each element gate G sits one diode drop below its level shift, and the
+diode (30 um by 2 um, 100 fingers) and both element gates are discharged by
+the nanoampere sink alone, so G falls by 2 to 3 mV/us at code 0 and is
+still far from its final value 65 us after SETTLE falls. The bias node
+itself settles within 15 us. The gates miss the hp_bias target (every bias
+node within 10 mV 30 us after EN at code 0), and the elements are not yet
+at their final conductance when SETTLE falls.
+
+Simulation time
+---------------
+
+Each start must run through the 80 us SETTLE period and the three words
+that follow it, so one run holds about 300 us of the clocked channel, and
+EN is held low for 10 us only, while the clocks are stopped. The budget of
+5 CPU minutes a run would need about 1 CPU second a simulated microsecond.
+
+.. list-table:: Cost of the start-up transient (schematic, one thread)
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU
+   * - old LNA, typical, step limited by the clock period
+     - 124.7 us, then stopped
+     - about 1320 s (10.6 s/us)
+   * - old LNA, slow, step limited by the clock period
+     - 67.5 us, then stopped
+     - 622 s (9.2 s/us)
+   * - level-shifted LNA, slow, 20 ns cap, reltol of 1e-3
+     - 231.7 us, then stopped
+     - about 1230 s (5.3 s/us)
+   * - level-shifted LNA, typical, 20 ns cap
+     - 310 us
+     - 3435 s (11.1 s/us)
+
+The fast run with the configuration's options reached its first valid word
+(150.5 us) after about 33 CPU minutes and was stopped at 50 CPU minutes, and
+the offset run at slow had not reached its first valid word after 24 CPU
+minutes, so neither has figures yet. The bench's run limit is set to 110
+minutes, which holds the 57 CPU
+minutes of the typical run and the longer main and offset runs at slow,
+far above the budget.
+
+Design failures
+---------------
+
+Settled while still ramping
+   The first measure took each node's final value as its mean over the last
+   5 us and never asked whether the node had stopped moving. At fast,
+   PR_BIASN rose at 1 mV/us from 20 us to the end of the run and still
+   counted as settled. The measure now requires the drift over the last
+   20 us to stay below the band, and the tests include that ramp.
+
+Timestep too small during the supply ramp
+   At slow with reltol of 1e-3 (the old LNA, start-up bench), ngspice took
+   steps of 31 ns while the comparator resolved slowly at VDD of 0.8 V, then
+   failed every retry down to the minimum step at 7.45 us (cause unrecorded
+   with the decimator co-simulated, trouble with node refp without it). An
+   8 us transient reproduces it in 25 CPU seconds. A step cap of 20 ns
+   removes that stop at the same cost (24 CPU seconds for the 8 us), and a
+   cap of 1 ns removes it at 3.5 times the cost, so the deck caps the step
+   at 20 ns. The cap is not enough at reltol of 1e-3, because the offset run
+   at slow with the level-shifted LNA still stopped at 6.8 us. The runs with
+   the configuration's reltol of 1e-4 passed the ramp at typical and slow.
+
+Timestep too small at a clock edge
+   The runs with the step limited only by the clock period (old LNA,
+   start-up bench) stopped exactly at the start of a rising clock edge: at
+   67.5 us at slow (216 periods) and at 124.69 us at typical (399 periods),
+   and at 122.5 us at typical with reltol of 1e-3. In each case the circuit
+   was quiet, the steps before the edge had grown to 8 to 47 ns, and every
+   step after the edge failed, from 0.1 ns down to delmin/8 (3.9e-19 s),
+   with the cause unrecorded. The stop does not come from the Newton
+   iteration limit, because itl4=100 gave the same iteration count and the
+   same stop, nor from breakpoints too close together, because minbreak=1p
+   gave the same run to the last timepoint. With the 20 ns cap and the
+   configuration's options the typical run went through all 310 us, but
+   with the cap and reltol of 1e-3 the slow run stopped at 231.72 us, 2.5 ns
+   after a falling clock edge began. The cause is not found yet.
+
+Two valid words 36 ps apart
+   The slow run logged two valid words at 150470.262 ns and 150470.298 ns,
+   with sums of 131052 and 131068, at a falling clock edge. d_cosim cannot
+   abandon a timestep, so a step rejected after the clock crossed the
+   bridge threshold hands the decimator a second pair of edges, which is the
+   likely cause. The measure takes the first word after SETTLE falls, but a
+   decimator that counts an extra clock also shortens its SETTLE period.
