@@ -56,3 +56,8 @@ demo: venv all
 	@mkdir -p $(BUILD)/demo
 	cp $(BUILD)/signoff/channel.sim.channel/spec/channel/typ/words.txt $(BUILD)/demo/words.txt
 	python scripts/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png
+
+# start-up with a three-sigma ota offset, too long for ci
+.PHONY: startup-offset
+startup-offset: venv all
+	signoff sim signoff/channel.toml startup_offset --corner slow

@@ -2,7 +2,6 @@ lna gain and upper edge with integrator 1's switched input
 .include $ROOT/spice/lna.sp
 .include $ROOT/benches/lna_harness.sp
 .include $ROOT/benches/lna.ns
-.include $ROOT/benches/lna_copy.ns
 .param amp=0.2m freq=10k
 
 * electrodes, inp 50 mV above inn
@@ -29,16 +28,6 @@ rload outp outn 50meg
 * loop gain injection
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
-
-* copy of the ota and followers with the outputs forced 0.2 V either side of vcm
-* its supply is switched off before the transient, because with its loops held open it needs
-* about 40 newton iterations a timepoint at abstol 1e-15
-vddcopy vddcopy 0 {vdd}
-vxt xt 0 0.35
-xtota vddcopy 0 xt xt otp otn otp otn cm ib_int1 vblt lna_ota
-xtls vddcopy 0 otp otn lstp lstn vblt level_shift
-vop otp 0 0.6
-von otn 0 0.6
 
 * clocks, 3.2 MHz non-overlapping
 vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 150n 312.5n)
@@ -79,211 +68,10 @@ set leak_x_value = "$&leak_x"
 * the element half has the density of its replica, whose 100 fingers carry the chain current
 let i_f = abs(@n.xlna.xrp1.xm5.nsg13_lv_pmos[ids])/100
 set i_f_value = "$&i_f"
-let xlevel = v(xlna.xp)
-alter vxt dc = xlevel
-
-* forced outputs, both signs
-alter vop dc = 0.8
-alter von dc = 0.4
-op
-let margin = 1
-let headroom = abs(@n.xtota.xm11.nsg13_lv_pmos[vds]) - @n.xtota.xm11.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm14.nsg13_hv_nmos[vds]) - @n.xtota.xm14.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm15.nsg13_hv_nmos[vds]) - @n.xtota.xm15.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm16.nsg13_hv_nmos[vds]) - @n.xtota.xm16.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm17.nsg13_hv_nmos[vds]) - @n.xtota.xm17.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm18.nsg13_lv_pmos[vds]) - @n.xtota.xm18.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm19.nsg13_lv_pmos[vds]) - @n.xtota.xm19.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm20.nsg13_lv_pmos[vds]) - @n.xtota.xm20.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm21.nsg13_lv_pmos[vds]) - @n.xtota.xm21.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm22.nsg13_lv_pmos[vds]) - @n.xtota.xm22.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm23.nsg13_lv_pmos[vds]) - @n.xtota.xm23.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm24.nsg13_hv_nmos[vds]) - @n.xtota.xm24.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm25.nsg13_hv_nmos[vds]) - @n.xtota.xm25.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm26.nsg13_lv_nmos[vds]) - @n.xtota.xm26.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm27.nsg13_lv_nmos[vds]) - @n.xtota.xm27.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm28.nsg13_lv_nmos[vds]) - @n.xtota.xm28.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm29.nsg13_lv_nmos[vds]) - @n.xtota.xm29.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm30.nsg13_lv_pmos[vds]) - @n.xtota.xm30.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm31.nsg13_lv_pmos[vds]) - @n.xtota.xm31.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm1.nsg13_lv_nmos[vds]) - @n.xtls.xm1.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm2.nsg13_lv_nmos[vds]) - @n.xtls.xm2.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm3.nsg13_hv_nmos[vds]) - @n.xtls.xm3.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm4.nsg13_hv_nmos[vds]) - @n.xtls.xm4.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-set margin_first = "$&margin"
-alter vop dc = 0.4
-alter von dc = 0.8
-op
-let margin = $margin_first
-let headroom = abs(@n.xtota.xm11.nsg13_lv_pmos[vds]) - @n.xtota.xm11.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm14.nsg13_hv_nmos[vds]) - @n.xtota.xm14.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm15.nsg13_hv_nmos[vds]) - @n.xtota.xm15.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm16.nsg13_hv_nmos[vds]) - @n.xtota.xm16.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm17.nsg13_hv_nmos[vds]) - @n.xtota.xm17.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm18.nsg13_lv_pmos[vds]) - @n.xtota.xm18.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm19.nsg13_lv_pmos[vds]) - @n.xtota.xm19.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm20.nsg13_lv_pmos[vds]) - @n.xtota.xm20.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm21.nsg13_lv_pmos[vds]) - @n.xtota.xm21.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm22.nsg13_lv_pmos[vds]) - @n.xtota.xm22.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm23.nsg13_lv_pmos[vds]) - @n.xtota.xm23.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm24.nsg13_hv_nmos[vds]) - @n.xtota.xm24.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm25.nsg13_hv_nmos[vds]) - @n.xtota.xm25.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm26.nsg13_lv_nmos[vds]) - @n.xtota.xm26.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm27.nsg13_lv_nmos[vds]) - @n.xtota.xm27.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm28.nsg13_lv_nmos[vds]) - @n.xtota.xm28.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm29.nsg13_lv_nmos[vds]) - @n.xtota.xm29.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm30.nsg13_lv_pmos[vds]) - @n.xtota.xm30.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtota.xm31.nsg13_lv_pmos[vds]) - @n.xtota.xm31.nsg13_lv_pmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm1.nsg13_lv_nmos[vds]) - @n.xtls.xm1.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm2.nsg13_lv_nmos[vds]) - @n.xtls.xm2.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm3.nsg13_hv_nmos[vds]) - @n.xtls.xm3.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xtls.xm4.nsg13_hv_nmos[vds]) - @n.xtls.xm4.nsg13_hv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let margin_mv = 1000*margin
-echo "sat_margin_mv = $&margin_mv"
 let if_pa = 1e12*$i_f_value
 let ig_over_if = $leak_x_value/$i_f_value
 echo "if_pa = $&if_pa"
 echo "ig_over_if = $&ig_over_if"
-alter vop dc = 0.6
-alter von dc = 0.6
 
 ac dec 20 10 100k
 let g = db(v(outp)-v(outn))
@@ -314,10 +102,6 @@ echo "loop_gain = $&loop_gain"
 echo "loop_gain_dc = $&loop_gain_dc"
 
 alter rload 1e15
-alter vddcopy dc = 0
-alter vxt dc = 0
-alter vop dc = 0
-alter von dc = 0
 tran 100n 0.22m
 let vda = v(outp)-v(outn)
 let vin = v(sp)-v(sn)

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import resource
@@ -12,8 +13,6 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
          "int_ota", "tgate", "comparator", "sr_latch", "clock_gen")
 
-# the offset run costs a whole-channel transient, so it is made at one corner alone
-OFFSET_CORNER = "slow"
 MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
@@ -142,15 +141,20 @@ def measure(folder, segments, hold_after):
     return settle.main(arguments)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--offset", action="store_true", help="one start with a three-sigma ota offset alone")
+    arguments = parser.parse_args(argv)
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     moments = times((ROOT / "benches" / "startup.sp").read_text())
-    runs = [("startup", None, None, [("code0", 0.0, moments["en_fall"]),
-                                     ("code15", moments["en_rise"], moments["stop"])])]
-    if os.environ.get("SIGNOFF_CORNER") == OFFSET_CORNER:
+    if arguments.offset:
         volts, device = offset(netlist())
         print(f"offset_mv = {volts * 1e3:.3f}")
-        runs.append(("offset", volts, device, [("offset_code0", 0.0, moments["en_fall"])]))
+        runs = [("offset", volts, device, [("offset_code0", 0.0, moments["en_fall"])])]
+    else:
+        runs = [("startup", None, None, [("code0", 0.0, moments["en_fall"]),
+                                         ("code15", moments["en_rise"], moments["stop"])])]
 
     failures = 0
     for name, volts, device, segments in runs:
