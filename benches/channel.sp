@@ -52,51 +52,18 @@ csettle settle 0 20f
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
+* energy drawn from VDD, the references, VCM: the voltage of cenergy in nJ
+benergy 0 energy i = -v(vdd) * i(vdd) - 0.9 * i(vrefp) - 0.3 * i(vrefn) - 0.6 * i(vcm)
+cenergy energy 0 1n
+
 .control
-save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn)
-+ v(xchan.xlna.lsp) v(xchan.xlna.lsn)
-* the configuration's gear and reltol stay, because looser settings stopped on clock edges,
-* and xtrtol keeps the trtol of 7 that xspice lowers to 1
-option xtrtol=7
-tran 20n 541.5u uic
-
-* settle release at the tone start
-let settle_fall = -1
-meas tran settle_fall when v(settle)=0.5 fall=1
-if settle_fall < 0
-  echo "channel: settle never falls"
-  quit 1
-end
-if abs(settle_fall - release) > 10n
-  echo "channel: settle falls at $&settle_fall, not at the tone start"
-  quit 1
-end
-
-* each X against the follower of the opposite output at the release
-let xp_release = -1
-let xn_release = -1
-let lsp_release = -1
-let lsn_release = -1
-meas tran xp_release find v(xchan.xlna.xp) at=$&settle_fall
-meas tran xn_release find v(xchan.xlna.xn) at=$&settle_fall
-meas tran lsp_release find v(xchan.xlna.lsp) at=$&settle_fall
-meas tran lsn_release find v(xchan.xlna.lsn) at=$&settle_fall
-if xp_release < 0 | xn_release < 0 | lsp_release < 0 | lsn_release < 0
-  echo "channel: no X or follower levels at the release"
-  quit 1
-end
-let guard_mv = 1000 * max(abs(xp_release - lsn_release), abs(xn_release - lsp_release))
-echo x_guard_mv = $&guard_mv
-
-* mean power of the supply, the references, VCM and the bias current
-let supply = -v(vdd) * i(vdd) - 0.9 * i(vrefp) - 0.3 * i(vrefn) - 0.6 * i(vcm)
-let supply_w = -1
-meas tran supply_w avg supply from=0 to=541.5u
-if supply_w < 0
-  echo "channel: no supply power"
-  quit 1
-end
-let power_uw = 1e6 * supply_w + 1.2
-echo power_uw = $&power_uw
+* every node at every clock period start, where a continuation starts from
+save all
+option interp
+* damped trapezoidal integration, three times cheaper than gear at reltol 1e-4 on the channel;
+* xtrtol keeps the trtol of 7 that xspice lowers to 1
+option method=trap xmu=0.45 reltol=1e-3 xtrtol=7
+tran 312.5n 541.5u 0 20n uic
+write channel.raw
 .endc
 .end

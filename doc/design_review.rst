@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, by reading and by hand estimates only. The table keeps each finding with its severity, the fix that the design took and the run that covers it. A second reading of the corrected plan added the cases R-1 and R-2.
+The plan of the channel was reviewed before any design work, by reading and by hand estimates only. The table keeps each finding with its severity, the fix that the design took and the run that covers it. A second reading of the corrected plan added the cases R-1 and R-2. The review of the first whole-channel run added DR-9 to DR-18, in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - A pseudo-resistor stack with one fixed gate voltage is one long device. At 2 mV and 1 kHz the corner seen by the tone moves to 660 to 950 Hz at slow and HD3 reaches -19 to -27 dB.
      - fatal
      - Balanced element (pseudo_res) whose gates and well follow its own midpoint through a level shift biased from the replica current.
-     - lna_thd bench at slow (thd_db, printed), which has no figure yet because the LNA operating point at slow does not converge. The model's SNDR from the element's I-V is not built yet. Both are listed in signoff/pending.
+     - lna_thd bench at slow, held by the project's row lna_hd3: HD3 -56.45 dB at 2 mV (lna_thd bench, slow, schematic). The model's SNDR from the element's I-V is not built yet and is listed in signoff/pending.
    * - DR-2
      - Integrator 1's switched input loads each LNA output with 12.5 MOhm, and an .ac bench cannot see it, so the gain reads high.
      - fatal
      - Sampling and DAC capacitors of 12.5 fF, loaded loop gain of 20 or more, Cin chosen from the loaded gain. The lna bench drives integrator 1's real switches and capacitors.
-     - lna bench (lna.gain_db, lna.loop_gain) at every corner. The loaded loop gain is 19.9 at low frequency at typical but about 7 at 1 kHz (lna bench, schematic), because the 8 kHz upper edge sets the crossover. This is still open.
+     - lna bench at every corner: gain_db 40.29, 40.28 and 40.29 dB at typical, slow and fast, and its transient point at 10 kHz with the real switches within 0.03 dB of .ac at typical (lna bench, schematic). The loaded loop gain is 31.7 at low frequency but 7.4 at 1 kHz, because the 8 kHz upper edge sets the crossover. That figure is listed in signoff/pending.
    * - DR-3
      - After a ramp from discharged, X charges through the saturated element in about 1.5 s.
      - serious
@@ -30,12 +30,12 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - DR-4
      - A failed operating point becomes a short transient in ngspice, which leaves X near 0 V and the noise row optimistic.
      - serious
-     - Decks set gmin and abstol to 1e-15, set .nodeset on X and the integrator nodes, and print the X guard, which fails the deck when X is more than 5 mV from VCML.
+     - Decks set gmin and abstol to 1e-15, start from a nodeset of every LNA node, and print the X guard, which fails the deck when XP is more than 5 mV from LSN or XN from LSP.
      - tests/test_lna_guard.py applies the deliberate-bug patch tests/patches/nodeset_x_zero.patch to a copy. The nodeset alone does not move the operating point, so the patch also opens the pseudo-resistor path to X.
    * - DR-5
      - The thin-oxide PMOS pair can leak far more than a tenth of the element's forward current through its gates.
      - serious
-     - The thin-oxide pairs leaked 14 to 51 pA at fast (operating-point runs of the pair, schematic), so the thick-oxide pair (sg13_hv_pmos) was taken with its well on its own tail, and VCML was lowered to 0.38 V at slow to keep 0.105 V across the tail (LNA design notes, Input pair decision).
+     - The thin-oxide pairs leaked 14 to 51 pA at fast (operating-point runs of the pair, schematic), so the thick-oxide pair (sg13_hv_pmos) was taken with its well on its own tail. Its tail needs X at 0.385 V or less at slow, which the level-shifting followers give (X at 0.33 V at slow; LNA design notes, Input pair decision and Design).
      - lna bench prints lna.ig_over_if at every corner.
    * - DR-6
      - The law 8 + code gives 12.5 % steps, and a first-order two-tone estimate lands the trim two to three codes high.
@@ -55,10 +55,75 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - R-1
      - SETTLE leaves the LNA open loop, so a 1 mV OTA offset holds the outputs at their limits for the whole settle time and words are flagged valid while the modulator is still overloaded.
      - serious
-     - SETTLE shorts each X to its own feedback output across Cf, so the OTA settles as a follower during SETTLE.
-     - The stability bench prints the phase margin in the SETTLE state (settle_pm_deg), but its LNA operating point has not converged within the bench time yet. A start-up run with a 3-sigma OTA offset is not built yet. Both are listed in signoff/pending.
+     - SETTLE shorts each X to the follower of its own feedback output (XP to LSN, XN to LSP), so the OTA settles as a follower during SETTLE.
+     - The stability bench prints the phase margin in the SETTLE state: 50.1 and 49.5 degrees at typical and fast, no figure at slow (stability bench, schematic). The start-up run with a 3-sigma OTA offset is built (make startup-offset) but has not reached its end. Both are listed in signoff/pending.
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
      - Three balanced elements in series per side, each with its own midpoint and level shift.
-     - lna_thd bench at slow, whose operating point does not converge yet. The SNDR row waits for the model. Both are listed in signoff/pending.
+     - lna_thd bench at slow, row lna_hd3 (-56.45 dB at 2 mV, schematic). The SNDR row waits for the model and is listed in signoff/pending.
+
+Review of the first whole-channel run
+-------------------------------------
+
+Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH --corner CORNER`` on this revision unless a design note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-9
+     - The LNA outputs sat at the input common mode, so the folded cascode clipped at 2 mV and the channel gave 36.7 dB.
+     - fatal
+     - Outputs at VCM by an NMOS-input CMFB, X set by lv NMOS followers (level_shift) that give LSP and LSN, strings and SETTLE switches from each X to the opposite follower.
+     - lna bench prints the output levels (0.596 to 0.600 V) and the X guard (1.7 to 2.6 mV) at every corner. lna_thd at slow gives -56.45 dB at 2 mV (row lna_hd3). The function rows are listed in signoff/pending until the channel bench reaches its end at every corner.
+   * - DR-10
+     - Narrow-diode cascode bias and lv PMOS CMFB pairs leave saturation with the outputs 0.2 V above VCM.
+     - serious
+     - Self-cascode replica for the PMOS cascodes, NMOS CMFB pairs at the output level, low-density follower sinks.
+     - The worst saturation margin with the outputs 0.2 V either side is 21.0, 21.9 and 18.6 mV at typical, slow and fast, and 16.3 mV at fast, 1.08 V, 50 C (lna bench before the margins moved to their own lna_margin bench, LNA design notes). HD3 at 4 mV is -40.10 dB at slow. The lna_margin bench has no row yet, because its operating point at slow, 20 C did not converge within its time, and is listed in signoff/pending.
+   * - DR-11
+     - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
+     - serious
+     - Every LNA deck starts from benches/lna.ns, the open-loop solution written by benches/lna_nodeset.py from the SETTLE-closed one. The trim search keeps only the nodes that do not depend on the code.
+     - lna, noise, lna_thd and cmrr converge in seconds at every corner, and cmrr meets 50 dB over 30 samples at each corner (worst 55.1, 55.3 and 50.9 dB at typical, slow and fast). The stability deck at slow and the trim search at slow still converge too slowly, listed in signoff/pending.
+   * - DR-12
+     - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
+     - serious
+     - Timestep stops traced to ringing of the kit's internal gate nodes under trapezoidal integration and to late1 and late2 in clock_gen rising above VDD, which was mended with capacitors on those nodes. The 20 us slice at slow runs 2.8 times faster under damped trapezoidal integration, but every whole run under those settings stopped on a clock edge, so the channel and start-up decks keep gear with reltol 1e-4 (simulation time notes).
+     - .ci/run prints its wall time and total CPU time, and the README records both. The CPU budget is not met and is listed in signoff/pending.
+   * - DR-13
+     - The channel gain was fitted over 0.85 periods on a decaying high-pass transient.
+     - serious
+     - The tone starts at zero phase when SETTLE falls (80.9375 us), and benches/words.py fits sine, offset and the decay at the 200 Hz time constant over one whole period after the sinc3 fill, with the residual printed.
+     - tests/test_words.py: synthetic tones of known gain released at zero phase and at a peak, a factor of 2, a sign error and bad word files.
+   * - DR-14
+     - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
+     - serious
+     - The PR_BIASN diode runs at the full DAC current with no capacitor. The element gates are still pulled down by a nA sink.
+     - startup bench (codes 0 and 15 in one run): PR_BIASN settles in 12.8 us at typical and 15.0 us at slow, but the element gates still move 36 to 61 mV over the last 20 us at code 0 (start-up design notes). Listed in signoff/pending.
+   * - DR-15
+     - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
+     - serious
+     - Halves and replica have equal 0.3 um fingers.
+     - trim bench prints the untrimmed corner at code 8: 177.7 Hz at typical (11 % low). hp_corner with the chosen code is met at typical and fast; the search at slow does not finish within its time and is listed in signoff/pending.
+   * - DR-16
+     - Block benches took an ideal 0.38 V VCML, and hp_bias kept a replica that drove nothing.
+     - minor
+     - bias_gen no longer makes VCML, the LNA decks share benches/lna_harness.sp on bias_gen's own currents, the stability deck is built on spice/lna.sp, and the idle replica is removed.
+     - lna, noise, cmrr, trim and stability benches.
+   * - DR-17
+     - XP tied to LSP would close a positive loop during SETTLE.
+     - minor
+     - XP to LSN and XN to LSP in spice/lna.sp, in every guard and in the design notes.
+     - startup bench: the differential LNA output stays within 0.08 mV while SETTLE is high at typical (start-up design notes). The 3-sigma offset run is listed in signoff/pending.
+   * - DR-18
+     - The start-up measure counted a node still ramping at 1 mV/us as settled.
+     - serious
+     - benches/settle.py takes the final value over the last 20 us of each start and fails a node whose drift there exceeds the 10 mV band.
+     - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables.

@@ -10,14 +10,17 @@ co-simulated in Icarus through d_cosim, in one transient of 541.5 us from a disc
 100 Ohm, and CLK from a 0 to VDD pulse with 1 ns edges through 1 kOhm. EN is high, the trim
 code is 8, and rst_n of the decimator rises at 1 us. The electrodes are the plan's model
 (10 kOhm in series with 1 nF shunted by 100 MOhm), with INP 50 mV above INN.
+benches/channel.py runs the deck, continues it after each 'timestep too small' stop from the
+saved state two clock periods earlier (simulation time notes, Continuation after a stop),
+and measures the figures from the words and the saved nodes of all runs.
 
 The decimator's sequencer holds SETTLE high for 256 clocks after rst_n and EN are high, so
 SETTLE falls on the rising CLK edge at 80.9375 us (259 clock periods). The 2 mV-peak 2.5 kHz
 tone starts at that instant at zero phase, so the high-pass transient that the release starts
-is only about fc / f (8 %) of the tone. The deck measures the SETTLE fall and stops with an
-error when it is more than 10 ns from the tone start. The first valid word follows three
-words later, at 141.10 us, and is the first one whose sinc3 span starts at the release. The
-run ends after 21 words, one whole tone period.
+is only about fc / f (8 %) of the tone. The bench reads the SETTLE fall from the decimator's
+log and stops with an error when it is more than 10 ns from the tone start. The first valid
+word follows three words later, at 141.10 us, and is the first one whose sinc3 span starts
+at the release. The run ends after 21 words, one whole tone period.
 
 .. list-table:: Figures printed by the channel testbench
    :header-rows: 1
@@ -33,9 +36,12 @@ run ends after 21 words, one whole tone period.
    * - channel.fit_words
      - words in the fit, 21 for one period
    * - channel.x_guard_mv
-     - larger of \|XP - LSN\| and \|XN - LSP\| when SETTLE falls
+     - larger of \|XP - LSN\| and \|XN - LSP\| at the clock period start where SETTLE falls
    * - channel.power_uw
-     - mean power over the run of VDD, VREFP, VREFN and VCM, plus 1.2 V x IBIAS
+     - mean power over the run of VDD, VREFP, VREFN and VCM, plus 1.2 V x IBIAS, from the
+       charge of a 1 nF capacitor fed with that power as a current
+   * - channel.continuations, channel.cpu_s
+     - runs after the first, and CPU seconds of all runs
 
 Gain fit
 --------
@@ -58,10 +64,27 @@ reads 40.54 dB on the same tone released at a peak.
 Runs of the testbench
 ---------------------
 
-No run of this testbench has reached its end yet, so channel.gain_db has no figure with
-the fit above. With reltol 1e-3 every run stopped with 'timestep too small' on a CLK edge
-(design notes on the simulation time, Whole runs), before the first word or soon after it.
-The deck therefore keeps the configuration's options for now.
+.. list-table:: Channel bench, ``signoff sim signoff/channel.toml channel --corner CORNER``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ
+   * - gain_db
+     - 39.64
+   * - fit_residual_mv
+     - 2.32
+   * - offset_mv, decay_mv
+     - -27.53, 21.68
+   * - fit_words
+     - 21
+   * - x_guard_mv
+     - 0.0008
+   * - power_uw
+     - 45.42
+   * - continuations
+     - 5 (stops at 147.19, 178.91, 300.63, 423.75 and 523.59 us)
+   * - cpu_s
+     - 839
 
 Operating point of the whole channel
 ------------------------------------

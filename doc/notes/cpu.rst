@@ -169,12 +169,93 @@ the channel deck now drives SETTLE through that resistor, as it drives CLK and r
 no cure, though. Trap with xmu 0.45 and the resistor stopped at 39.06 us at typical, again on
 the rising edge (about 250 CPU s).
 
+Cause of the stops
+------------------
+
+The stops were traced on the channel deck without the decimator and its bridges (SETTLE
+from a source), which stops in the same way: under gear with reltol 1e-3 at 13.59 us at
+typical, with every retry down to the smallest step failing and ngspice naming node refp.
+With ``set ngdebug`` ngspice reports that node refp is NaN, and refp is only the first free
+node in ngspice's order. A run under gdb with the floating-point invalid-operation trap
+enabled (``feenableexcept`` in a preloaded library) stopped inside ``eval`` of the kit's
+psp103.osdi, on a square root of a negative number. The registers held 0.0704, the value
+that JUNCAP2's two_psistar takes at its forward-bias limit at 37 C, so the square root is
+most likely the one of the SRH term. The solution vector that
+the model was evaluated at held node voltages of 3e4 V at refp and up to 3e16 V elsewhere,
+so a Newton iterate had diverged across the whole circuit before the model turned it into
+NaN. ngspice's OSDI devices read their voltages from the last iterate, and nothing restores
+it after a failed step, so every retry at a smaller step starts from NaN and fails as well.
+
+The comparator and the SR latch alone, driven by ideal sources (the comparator clock from
+a pulse through 100 Ohm, a 1 mV or 100 mV input tone), stop in the same way within 5 to
+300 us under gear with reltol 1e-3 or 1e-4, and the comparator alone with its outputs loaded
+by 1 GOhm ran 541.5 us without a stop (gear, reltol 1e-3, 1 mV input). The channel without the
+modulator (LNA, clock generator, bias) ran 541.5 us without a stop under gear with reltol
+1e-3 (454 CPU s). The divergent iterates thus come with the regeneration of the latches
+at a clock edge, when a step longer than the regeneration time constant is tried. None of
+the settings below removed the stops; each only moved them (channel deck without the
+decimator, typical, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Stop (us)
+   * - gear, reltol 1e-3
+     - 13.59
+   * - the same with pivrel 0.1, or with pivtol 1e-25
+     - 13.59
+   * - the same with KLU
+     - 10.47
+   * - the same with rshunt 1e15 or 1e12
+     - 36.72, 43.91
+   * - the same with cshunt 1e-17 or 1e-15
+     - 131.25, 42.03
+   * - the same with a largest step of 5 ns or 2 ns
+     - 132.66, 221.72
+   * - gear, maxord 1, reltol 1e-3 or 1e-4
+     - 17.66, 39.06
+   * - trap, xmu 0, 0.3 or 0.45, reltol 1e-3
+     - 150.94, 148.44, 130.63
+   * - trap, xmu 0.45, reltol 1e-3, vntol 1e-5 or chgtol 1e-16
+     - 129.38, 33.75
+   * - trap, xmu 0.45, reltol 1e-3, largest step 2 ns
+     - 366.09
+   * - gear, reltol 1e-3, the MIM capacitors without their 55 mOhm series resistor
+     - 145.63
+   * - gear, reltol 1e-3, references from their sources through 1 mOhm, or with 10 pF each
+     - 39.06, 66.09
+
+With the decimator and its bridges the committed gear deck at reltol 1e-4 stopped at
+134.69 us, and at 215 us with the co-simulation's output delay raised to 10 ns.
+
+Continuation after a stop
+-------------------------
+
+Since the stop leaves the last accepted point intact, the channel bench continues from it.
+benches/channel.py runs benches/channel.sp, which saves every node voltage at every clock
+period start (``option interp`` with a 312.5 ns output step, about 21 MB a run). After a
+stop at T it starts a new ngspice run at the clock period start two periods before T: every
+circuit node gets its saved voltage by .ic, the operating point fills in the device-internal
+nodes, the supply and reset sources take their final values, and the tone source its phase
+at that instant. The co-simulated decimator first replays, a femtosecond a half period, the
+rst_n, EN and BS values that the earlier runs logged at each rising CLK edge before the
+restart, so its counters and filter hold what they held. The words and logged bits of each
+run are kept up to the next run's start. A stop before the release would start the run
+again from the beginning with a smaller largest step, since SETTLE from a freshly started
+co-simulation begins low.
+
+Two checks on the continuation: the decimator wrapper replayed 300 edges of a logged run
+in Icarus and gave the same three words as the run itself; and in the first continuation
+of the typical run (from 146.25 us) the three BS decisions before the old stop matched the
+stopped run's decisions.
+
 Options of the channel deck
 ---------------------------
 
-Until the stops are understood the channel deck keeps the configuration's options (gear,
-reltol 1e-4), which ran the first LNA to the end, and sets only ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
-co-simulated device is present. These are the options under which the first whole run
-reached its end (480 us at typical in 39 CPU minutes, 4.9 CPU seconds a microsecond). At that
-rate the 541.5 us run takes about 45 CPU minutes at typical and more at slow, against 20 in
-the budget, so the bench's run limit is 75 minutes.
+The channel deck runs damped trapezoidal integration (xmu 0.45) at reltol 1e-3, with the
+largest step at 20 ns and ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
+co-simulated device is present. The configuration's gmin and abstol of 1e-15 stay. At
+typical the whole 541.5 us took six runs and 839 CPU seconds, 1.55 CPU seconds a simulated
+microsecond, against 4.9 for the first whole run under gear at reltol 1e-4 (channel bench,
+signoff sim at typical, schematic).

@@ -7,7 +7,7 @@ Testbench
 The start-up testbench simulates the whole channel on transistors from a
 discharged state, with the decimator co-simulated in d_cosim. The deck is
 ``benches/startup.sp`` and the command bench ``benches/startup.py`` runs it,
-adds the offset run at the slow corner and measures both with
+measures it with
 ``benches/settle.py``. One transient holds two starts, so that codes 0 and 15
 cost a single run. Every capacitor starts discharged (``uic``), and the
 references, VCM and IBIAS ramp with the supply.
