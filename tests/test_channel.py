@@ -12,7 +12,7 @@ import channel  # noqa: E402
 
 
 def test_ascii_raw_and_the_saved_row():
-    names, data = channel.read_raw(CASES / "channel_raw_ascii.raw")
+    names, data = channel.read_raw(CASES / "channel_raw_ascii.txt")
     assert names[0] == "time" and data.shape == (3, 5)
     row = channel.row_at(names, data, 312.5e-9)
     assert row["v(xchan.xlna.xp)"] == pytest.approx(0.3)
@@ -35,13 +35,13 @@ def test_binary_raw_reads_the_same_values(tmp_path):
 
 def test_garbled_and_missing_raw_fail(tmp_path):
     with pytest.raises(ValueError):
-        channel.read_raw(CASES / "channel_raw_garbled.raw")
+        channel.read_raw(CASES / "channel_raw_garbled.txt")
     with pytest.raises(OSError):
         channel.read_raw(tmp_path / "absent.raw")
 
 
 def test_cards_leave_out_device_nodes_and_currents():
-    names, data = channel.read_raw(CASES / "channel_raw_ascii.raw")
+    names, data = channel.read_raw(CASES / "channel_raw_ascii.txt")
     cards = channel.node_voltages(channel.row_at(names, data, 625e-9))
     assert cards == [".ic v(xchan.xlna.xp) = 0.33", ".ic v(energy) = 3"]
 
