@@ -42,7 +42,7 @@ xchan vdd 0 inp inn clk refp refn cm ibias en trim0 trim1 trim2 trim3 settle bs 
 vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_source rst_n 1k
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
-adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
+adecimator [clk_d rst_n_d en_d bs_d] [settle_n_d settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
 * settle through an output resistance, as clk and rst_n, so that the bridge is no ideal source
 * on the switch gates
 asettle [settle_d] [settle_drive] logic_out
@@ -50,6 +50,7 @@ rsettle settle_drive settle 1k
 csettle settle 0 20f
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model logic_out_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 * energy drawn from VDD, the references, VCM: the voltage of cenergy in nJ

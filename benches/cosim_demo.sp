@@ -14,7 +14,7 @@ rbs bs_source bs 1k
 
 * decimator
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
-adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
+adecimator [clk_d rst_n_d en_d bs_d] [settle_n_d settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
 asettle [settle_d] [settle] logic_out
 csettle settle 0 20f
 

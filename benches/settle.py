@@ -36,7 +36,7 @@ def read_words(path):
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields:
+            if not fields or fields[0].startswith("#"):
                 continue
             try:
                 time_ns, word = float(fields[0]), int(fields[1])

@@ -6,7 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import continuation
+import numpy
 import settle
+from continuation import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -16,8 +19,10 @@ CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_ge
 MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = continuation.SimulationError
+BACKUP_PERIODS = 2
+LARGEST_STEPS = ("20n", "17n", "14n", "11n")
+MOST_RUNS = 24
 
 
 def environment_file(name):
@@ -92,6 +97,20 @@ def offset(netlist):
     return 3 * variance ** 0.5, f"xchan.xlna.xota.{name}.n{model}"
 
 
+def parameters(text):
+    """The deck's own .param values and the corner's supply, in volts and seconds."""
+    params = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+    for line in re.findall(r"(?m)^\.param\s+(.*)$", text.split("\n.control", 1)[0]):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if name.startswith("signoff_"):
+                continue
+            try:
+                params[name] = evaluate(value, params)
+            except SimulationError:
+                pass
+    return params
+
+
 def deck(offset_volts=None, device=None):
     title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
@@ -114,23 +133,117 @@ def netlist():
     return text
 
 
-def simulate(name, text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {osdi / file}" for file in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    for bad in ("Timestep too small", "doAnalyses", "Error", "error:", "aborted", "No matching"):
-        if bad in log:
-            raise SimulationError(f"{name}: '{bad}' in {folder / (name + '.log')}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+def evaluate(text, params):
+    """A number, or a brace expression of the deck's parameters, in volts or seconds."""
+    expression = text[1:-1] if text.startswith("{") and text.endswith("}") else text
+    expression = re.sub(r"\b(\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)([fpnum])\b",
+                        lambda match: repr(float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6,
+                                                                    "m": 1e-3}[match.group(2)]), expression)
+    for name in sorted(params, key=len, reverse=True):
+        expression = re.sub(rf"\b{name}\b", repr(params[name]), expression)
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", expression):
+        raise SimulationError(f"cannot evaluate {text}")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
+def shift_pwl(line, start, params):
+    """A pwl source as seen from start: its value there, then its later corners."""
+    match = re.fullmatch(r"(\S+ \S+ \S+) pwl\((.*)\)", line.strip())
+    tokens = re.findall(r"\{[^}]*\}|\S+", match.group(2))
+    if len(tokens) % 2:
+        raise SimulationError(f"odd pwl list in {line}")
+    corners = [(evaluate(tokens[i], params), evaluate(tokens[i + 1], params)) for i in range(0, len(tokens), 2)]
+    times = [moment for moment, _ in corners]
+    if times != sorted(times):
+        raise SimulationError(f"pwl times not rising in {line}")
+    value = float(numpy.interp(start, times, [level for _, level in corners]))
+    later = [(moment - start, level) for moment, level in corners if moment > start]
+    points = [(0.0, value)] + later
+    return f"{match.group(1)} pwl(" + " ".join(f"{moment:.12g} {level:.12g}" for moment, level in points) + ")"
+
+
+def continued_deck(text, start, stop, largest_step, cards, params, settle_high):
+    """The start-up deck from start on, its pwl sources shifted and every node set by .ic."""
+    lines = []
+    for line in text.split("\n"):
+        if re.match(r"^[vi]\w* \S+ \S+ pwl\(", line):
+            line = shift_pwl(line, start, params)
+        lines.append(line)
+    text = "\n".join(lines)
+    tran = r"(?m)^tran 312\.5n (\S+) 0 20n uic$"
+    if len(re.findall(tran, text)) != 1:
+        raise SimulationError("startup deck has no single 'tran 312.5n STOP 0 20n uic' line")
+    text = re.sub(tran, lambda _: f"tran 312.5n {(stop - start) * 1e6:.6f}u 0 {largest_step}", text)
+    if settle_high:
+        text, count = re.subn(r"(?m)^asettle \[settle_d\] \[settle\] logic_out$",
+                              "asettle [settle_n_d] [settle] logic_out_inverted", text)
+        if count != 1:
+            raise SimulationError("startup deck has no single settle bridge")
+    return text.replace("\n.control\n", "\n" + "\n".join(cards) + "\n.control\n", 1)
+
+
+def run_continued(name, text, folder, stop, params):
+    """Run the deck, continuing after each stop; return the CPU seconds and the continuations.
+
+    The table and the words of all runs are joined into folder/startup.txt and
+    folder/words.txt in absolute time.
+    """
+    start, largest, cards, replay, settle_high = 0.0, 0, [], [], False
+    rows, kept_words, kept_bits, header, seconds, continuations = [], [], [], None, 0.0, 0
+    for run in range(MOST_RUNS):
+        run_folder = folder / f"run{run}"
+        body = text if run == 0 and not start else continued_deck(text, start, stop, LARGEST_STEPS[largest], cards,
+                                                                   params, settle_high)
+        if run and not start:
+            body = re.sub(r"(?m)^tran 312\.5n (\S+) 0 20n uic$", lambda m: f"tran 312.5n {m.group(1)} 0 "
+                          f"{LARGEST_STEPS[largest]} uic", text)
+        log, code, cpu = continuation.simulate(run_folder, body, replay, name)
+        seconds += cpu
+        stopped = continuation.stop_time(log)
+        if stopped is None and code != 0:
+            raise SimulationError(f"{name}: ngspice exited with {code}; see {run_folder / (name + '.log')}")
+        if stopped is None:
+            for bad in ("Error", "error:", "No matching", "Warning simulated event is in the past"):
+                if bad in log:
+                    raise SimulationError(f"{name}: '{bad}' in {run_folder / (name + '.log')}")
+        names, data = continuation.read_raw(run_folder / "startup.raw")
+        end = start + data[-1, 0]
+        print(f"{name} run{run}: {start * 1e6:.4f} us to {end * 1e6:.4f} us, largest step {LARGEST_STEPS[largest]}, "
+              f"{cpu:.0f} CPU s" + (f", stopped at {(start + stopped) * 1e6:.4f} us" if stopped else ""),
+              file=sys.stderr)
+        if stopped is None and abs(end - stop) > 1e-9:
+            raise SimulationError(f"{name}: run{run} ended at {end * 1e6:.4f} us without a stop")
+        until = stop + PERIOD if stopped is None else \
+            (numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
+        if stopped is not None and until <= start + 1e-12:
+            if largest + 1 >= len(LARGEST_STEPS):
+                raise SimulationError(f"{name}: run{run} stopped within {BACKUP_PERIODS} periods of its start "
+                                      "with no smaller step left")
+            largest += 1
+            continue
+
+        table_names, table_time, table_values = settle.read_table(run_folder / "startup.txt")
+        header = header or ["time"] + table_names
+        if ["time"] + table_names != header:
+            raise SimulationError(f"{name}: run{run} wrote other columns")
+        keep = start + table_time < until - 1e-12
+        rows += [[start + moment, *values] for moment, values in zip(table_time[keep], table_values[keep])]
+        kept_words += continuation.read_lines(run_folder / "words.txt", start, until, 2)
+        kept_bits += continuation.read_lines(run_folder / "bits.txt", start, until, 4)
+        if stopped is None:
+            break
+        row = continuation.row_at(names, data, until - start)
+        cards = continuation.node_voltages(row)
+        settle_high = row.get("v(settle)", 0.0) > params["vdd"] / 2
+        replay, start = kept_bits, until
+        continuations += 1
+    else:
+        raise SimulationError(f"{name}: the run did not end within {MOST_RUNS} runs")
+
+    (folder / "startup.txt").write_text(" ".join(header) + "\n"
+                                        + "".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
+    (folder / "words.txt").write_text("".join(f"{moment * 1e9:.3f} {fields[0]}\n" for moment, fields in kept_words))
+    return seconds, continuations
 
 
 def measure(folder, segments, hold_after):
@@ -160,9 +273,13 @@ def main(argv=None):
     for name, volts, device, segments in runs:
         run_folder = folder / name
         try:
-            log, seconds = simulate(name, deck(volts, device), run_folder)
+            text = deck(volts, device)
+            stop = times(text)["stop"]
+            seconds, continued = run_continued(name, text, run_folder, stop, parameters(text))
             print(f"{name}_cpu_s = {seconds:.1f}")
+            print(f"{name}_continuations = {continued}")
             if volts is not None:
+                log = (run_folder / "run0" / f"{name}.log").read_text()
                 applied = re.search(r"(?m)\[delvto\] = (\S+)$", log)
                 if not applied or abs(float(applied.group(1)) - volts) > 1e-9:
                     raise SimulationError(f"{name}: the offset did not reach {device}")

@@ -44,23 +44,26 @@ xchan vdd 0 inp inn clk refp refn cm ibias en trim0 trim1 trim2 trim3 settle bs 
 vrst rst_source 0 pwl(0 0 {release} 0 {release + 10n} {vdd})
 rrst rst_source rst_n 1k
 abridge [clk rst_n en bs] [clk_d rst_n_d en_d bs_d] logic_in
-adecimator [clk_d rst_n_d en_d bs_d] [settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
+adecimator [clk_d rst_n_d en_d bs_d] [settle_n_d settle_d valid_d w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] decimator
 asettle [settle_d] [settle] logic_out
 csettle settle 0 20f
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model logic_out_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/decimator.vvp"]
 
 .control
-save v(settle) v(xchan.xlna.xp) v(xchan.xlna.xn) v(xchan.xlna.lsp) v(xchan.xlna.lsn) v(xchan.pr_biasp) v(xchan.pr_biasn)
-+ v(xchan.xlna.xrp1.g) v(xchan.xlna.xrp2.g) v(xchan.xlna.xrp3.g) v(xchan.xlna.xrn1.g) v(xchan.xlna.xrn2.g) v(xchan.xlna.xrn3.g)
-+ v(xchan.outp) v(xchan.outn) v(xchan.xmod.out1p) v(xchan.xmod.out1n) v(xchan.xmod.out2p) v(xchan.xmod.out2n)
-+ v(xchan.ib_lna) v(xchan.ib_hp) v(xchan.ib_int1) v(xchan.ib_int2)
-option xtrtol=7
+* every node at every clock period start, where a continuation after a stop starts from
+save all
+option interp
+* damped trapezoidal integration at reltol 1e-3, as in the channel bench; xtrtol keeps the
+* trtol of 7 that xspice lowers to 1
+option method=trap xmu=0.45 reltol=1e-3 xtrtol=7
 
 * the step is capped at 20 ns, because longer steps across the comparator's slow decisions
 * during the supply ramp end in 'timestep too small'
 tran 312.5n 310u 0 20n uic
+write startup.raw
 
 * one sample a clock period, at the rising clock edge, so switching ripple is left out
 linearize

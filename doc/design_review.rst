@@ -111,7 +111,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
      - serious
      - Halves and replica have equal 0.3 um fingers.
-     - trim bench prints the untrimmed corner at code 8: 177.7 Hz at typical (11 % low). hp_corner with the chosen code is met at typical and fast; the search at slow does not finish within its time and is listed in signoff/pending.
+     - trim bench prints the untrimmed corner at code 8: 177.7 Hz at typical (11 % low) and 276.3 Hz at fast (38 % high, outside the 30 % of DR-15). hp_corner with the chosen code is met at typical (code 11, 200 to 208 Hz); at fast code 0 gives 164 to 284 Hz but one of the four supply and temperature points timed out, and the search at slow does not finish within its time. Both are listed in signoff/pending.
    * - DR-16
      - Block benches took an ideal 0.38 V VCML, and hp_bias kept a replica that drove nothing.
      - minor

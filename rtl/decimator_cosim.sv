@@ -7,11 +7,13 @@
 // rising CLK edge in replay.txt ("rst_n en bs"), a femtosecond a half period,
 // so that its counters and filter hold what they held at the restart. Every
 // live rising edge is logged to bits.txt, every valid word to words.txt, and
-// the fall of settle to words.txt as a comment line.
+// the fall of settle to words.txt as a comment line. d_cosim starts every output
+// low, so settle comes out in both senses: a run continued before SETTLE falls
+// takes the inverted one through an inverting bridge.
 
 module decimator_cosim (
     input  logic [3:0]  inputs,
-    output logic [20:0] outputs
+    output logic [21:0] outputs
 );
 
   logic clk, rst_n, en, bs, valid, settle;
@@ -23,7 +25,8 @@ module decimator_cosim (
   integer replay_rst_bit, replay_en_bit, replay_bs_bit;
 
   assign {clk, rst_n, en, bs} = inputs;
-  assign outputs = {settle, valid, word};
+  // settle twice, in both senses, so that a continued run can take the one that starts right
+  assign outputs = {!settle, settle, valid, word};
 
   assign core_clk = replaying ? replay_clk : clk;
   assign core_rst_n = replaying ? replay_rst_n : rst_n;

@@ -71,5 +71,14 @@ def test_a_continuation_shifts_the_sources():
     # 41 periods after the release the tone has turned 41 * 312.5 ns * 2.5 kHz of a cycle
     assert "sin(50m 2m 2.5k 0 0 11.531250000)" in text
     assert ".ic v(a) = 1\n.control" in text
+    assert "asettle [settle_d] [settle_drive] logic_out\n" in text
+
+
+def test_a_continuation_before_the_release_keeps_settle_high_and_the_tone_waiting():
+    template = (ROOT / "benches/channel.sp").read_text()
+    text = channel.deck(template, 100 * channel.PERIOD, 541.5e-6, "20n", [], "", "")
+    assert "asettle [settle_n_d] [settle_drive] logic_out_inverted\n" in text
+    # 159 periods before the release
+    assert "vtone tone 0 sin(50m 2m 2.5k 49.687500u)\n" in text
     with pytest.raises(channel.SimulationError):
-        channel.deck(template, 100 * channel.PERIOD, 541.5e-6, "20n", [], "", "")
+        channel.deck(template, 3 * channel.PERIOD, 541.5e-6, "20n", [], "", "")

@@ -62,3 +62,24 @@ def test_times_of_the_deck():
 def test_times_need_the_enable_cycle():
     with pytest.raises(startup.SimulationError):
         startup.times(".param ramp=10u en_fall=155u\ntran 312.5n 310u uic\n")
+
+
+def test_pwl_seen_from_a_continuation():
+    params = {"ramp": 10e-6, "vdd": 1.2, "en_fall": 155e-6}
+    assert startup.shift_pwl("vdd vdd 0 pwl(0 0 {ramp} {vdd})", 5e-6, params) == "vdd vdd 0 pwl(0 0.6 5e-06 1.2)"
+    assert startup.shift_pwl("vdd vdd 0 pwl(0 0 {ramp} {vdd})", 20e-6, params) == "vdd vdd 0 pwl(0 1.2)"
+    shifted = startup.shift_pwl("ven e 0 pwl(0 0 {ramp} {vdd} {en_fall} {vdd} {en_fall + 10n} 0)", 150e-6, params)
+    assert shifted == "ven e 0 pwl(0 1.2 5e-06 1.2 5.01e-06 0)"
+    with pytest.raises(startup.SimulationError):
+        startup.shift_pwl("vx a 0 pwl(0 0 {nothing} 1)", 1e-6, params)
+
+
+def test_continued_deck_keeps_settle_high_where_it_was():
+    text = ("t\nvdd vdd 0 pwl(0 0 {ramp} {vdd})\nasettle [settle_d] [settle] logic_out\n"
+            ".control\ntran 312.5n 310u 0 20n uic\n.endc\n")
+    continued = startup.continued_deck(text, 20e-6, 310e-6, "17n", [".ic v(a) = 1"], {"ramp": 10e-6, "vdd": 1.2}, True)
+    assert "asettle [settle_n_d] [settle] logic_out_inverted\n" in continued
+    assert "tran 312.5n 290.000000u 0 17n\n" in continued
+    assert ".ic v(a) = 1\n.control" in continued
+    low = startup.continued_deck(text, 20e-6, 310e-6, "20n", [], {"ramp": 10e-6, "vdd": 1.2}, False)
+    assert "asettle [settle_d] [settle] logic_out\n" in low

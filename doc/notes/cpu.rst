@@ -241,9 +241,11 @@ nodes, the supply and reset sources take their final values, and the tone source
 at that instant. The co-simulated decimator first replays, a femtosecond a half period, the
 rst_n, EN and BS values that the earlier runs logged at each rising CLK edge before the
 restart, so its counters and filter hold what they held. The words and logged bits of each
-run are kept up to the next run's start. A stop before the release would start the run
-again from the beginning with a smaller largest step, since SETTLE from a freshly started
-co-simulation begins low.
+run are kept up to the next run's start. d_cosim starts every output low, so
+the wrapper gives SETTLE in both senses, and a run continued before the release drives the
+SETTLE switches from the inverted one through an inverting bridge, so that SETTLE stays high
+from the first instant. A stop within the first 2 us starts the run again from the
+beginning with a smaller largest step.
 
 Two checks on the continuation: the decimator wrapper replayed 300 edges of a logged run
 in Icarus and gave the same three words as the run itself; and in the first continuation
