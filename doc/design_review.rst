@@ -25,7 +25,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - DR-3
      - After a ramp from discharged, X charges through the saturated element in about 1.5 s.
      - serious
-     - SETTLE switches, held by the decimator's sequencer for 256 clocks after reset and after EN rises. After R-1 they short each X to its own output across Cf.
+     - SETTLE switches, held by the decimator's sequencer for 256 clocks after reset and after EN rises. After R-1 and DR-17 they tie XP to LSN and XN to LSP, the followers of the outputs that each X feeds back from across Cf.
      - startup bench with the decimator co-simulated, at every corner.
    * - DR-4
      - A failed operating point becomes a short transient in ngspice, which leaves X near 0 V and the noise row optimistic.
@@ -45,7 +45,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - DR-7
      - The CPU plan summed to 125 CPU minutes, and the whole-channel transient could pass the run limit.
      - serious
-     - A 20 us slice of the whole channel at slow was timed first (see Design notes, CPU). Every bench sets its minutes.
+     - A 20 us slice of the whole channel at slow was timed first (simulation time design notes, Timed slices). Every bench sets its minutes.
      - CI wall time and the CPU time of each heavy bench, recorded in the README.
    * - DR-8
      - kT/C with the DAC capacitors is 8kT/C, and the pseudo-resistor noise at a 380 Hz corner is 2.8 uVrms.
@@ -56,7 +56,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - SETTLE leaves the LNA open loop, so a 1 mV OTA offset holds the outputs at their limits for the whole settle time and words are flagged valid while the modulator is still overloaded.
      - serious
      - SETTLE shorts each X to the follower of its own feedback output (XP to LSN, XN to LSP), so the OTA settles as a follower during SETTLE.
-     - The stability bench prints the phase margin in the SETTLE state: 50.1 and 49.5 degrees at typical and fast, no figure at slow (stability bench, schematic). The start-up run with a 3-sigma OTA offset is built (make startup-offset) but has not reached its end. Both are listed in signoff/pending.
+     - The stability bench prints the phase margin in the SETTLE state: 49.5 degrees at fast; at typical and slow its LNA operating point falls back to the transient operating point in this revision (stability bench, schematic). The start-up run with a 3-sigma OTA offset is built (make startup-offset) but has not reached its end. Both are listed in signoff/pending.
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
@@ -81,7 +81,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The LNA outputs sat at the input common mode, so the folded cascode clipped at 2 mV and the channel gave 36.7 dB.
      - fatal
      - Outputs at VCM by an NMOS-input CMFB, X set by lv NMOS followers (level_shift) that give LSP and LSN, strings and SETTLE switches from each X to the opposite follower.
-     - lna bench prints the output levels (0.596 to 0.600 V) and the X guard (1.7 to 2.6 mV) at every corner. lna_thd at slow gives -56.45 dB at 2 mV (row lna_hd3). The function rows are listed in signoff/pending until the channel bench reaches its end at every corner.
+     - lna bench prints the output levels (0.596 to 0.600 V) and the X guard (1.7 to 2.6 mV) at every corner. lna_thd at slow gives -56.45 dB at 2 mV (row lna_hd3). The channel bench gives 39.64, 39.53 and 39.85 dB at typical, slow and fast (rows function_typ and function).
    * - DR-10
      - Narrow-diode cascode bias and lv PMOS CMFB pairs leave saturation with the outputs 0.2 V above VCM.
      - serious
@@ -91,12 +91,12 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious
      - Every LNA deck starts from benches/lna.ns, the open-loop solution written by benches/lna_nodeset.py from the SETTLE-closed one. The trim search keeps only the nodes that do not depend on the code.
-     - lna, noise, lna_thd and cmrr converge in seconds at every corner, and cmrr meets 50 dB over 30 samples at each corner (worst 55.1, 55.3 and 50.9 dB at typical, slow and fast). The stability deck at slow and the trim search at slow still converge too slowly, listed in signoff/pending.
+     - lna, noise, lna_thd and cmrr converge in seconds at every corner, and cmrr meets 50 dB over 30 samples at each corner (worst 55.1, 55.3 and 50.9 dB at typical, slow and fast). The stability deck at typical and slow and the trim search at slow still converge too slowly, listed in signoff/pending.
    * - DR-12
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
-     - Timestep stops traced to ringing of the kit's internal gate nodes under trapezoidal integration and to late1 and late2 in clock_gen rising above VDD, which was mended with capacitors on those nodes. The 20 us slice at slow runs 2.8 times faster under damped trapezoidal integration, but every whole run under those settings stopped on a clock edge, so the channel and start-up decks keep gear with reltol 1e-4 (simulation time notes).
-     - .ci/run prints its wall time and total CPU time, and the README records both. The CPU budget is not met and is listed in signoff/pending.
+     - The remaining 'timestep too small' stops were traced to Newton iterates of the kit's PSP models that diverge at the latches' regeneration and leave NaN, from which ngspice retries every smaller step. The channel and start-up benches continue after each stop from the saved state two clock periods earlier, with the co-simulated decimator replaying its inputs, and run damped trapezoidal integration at reltol 1e-3, which gives the gain within 0.003 dB of gear at reltol 1e-4 at a third of the cost (simulation time notes, Cause of the stops, Continuation after a stop).
+     - Channel bench: 964, 888 and 887 CPU seconds at typical, slow and fast, within the 20 CPU minutes at slow. .ci/run prints its wall time and total CPU time, and the README records both; the total is listed in signoff/pending while it is above 180 CPU minutes.
    * - DR-13
      - The channel gain was fitted over 0.85 periods on a decaying high-pass transient.
      - serious
@@ -106,7 +106,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
      - serious
      - The PR_BIASN diode runs at the full DAC current with no capacitor. The element gates are still pulled down by a nA sink.
-     - startup bench (codes 0 and 15 in one run): PR_BIASN settles in 12.8 us at typical and 15.0 us at slow, but the element gates still move 36 to 61 mV over the last 20 us at code 0 (start-up design notes). Listed in signoff/pending.
+     - startup bench (codes 0 and 15 in one run), now reaching its end at every corner: PR_BIASN settles in 12.8, 15.0 and 10.3 us at typical, slow and fast, but the element gates still move 36 to 61 mV over the last 20 us at code 0 at typical and slow and settle at 66.6 us at fast (start-up design notes). Listed in signoff/pending.
    * - DR-15
      - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
      - serious
@@ -121,7 +121,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - XP tied to LSP would close a positive loop during SETTLE.
      - minor
      - XP to LSN and XN to LSP in spice/lna.sp, in every guard and in the design notes.
-     - startup bench: the differential LNA output stays within 0.08 mV while SETTLE is high at typical (start-up design notes). The 3-sigma offset run is listed in signoff/pending.
+     - startup bench: the differential LNA output stays within 0.1 mV while SETTLE is high at every corner (start-up design notes). The 3-sigma offset run is listed in signoff/pending.
    * - DR-18
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious

@@ -69,22 +69,46 @@ Runs of the testbench
 
    * - Figure
      - typ
+     - slow
+     - fast
    * - gain_db
      - 39.64
+     - 39.53
+     - 39.85
    * - fit_residual_mv
      - 2.32
+     - 2.52
+     - 2.15
    * - offset_mv, decay_mv
      - -27.53, 21.68
+     - -32.45, 30.28
+     - -10.96, -9.46
    * - fit_words
+     - 21
+     - 21
      - 21
    * - x_guard_mv
      - 0.0008
+     - 0.0009
+     - 0.0010
    * - power_uw
      - 45.42
+     - 38.71
+     - 52.71
    * - continuations
-     - 5 (stops at 147.19, 178.91, 300.63, 423.75 and 523.59 us)
+     - 5
+     - 0
+     - 6
    * - cpu_s
-     - 839
+     - 964
+     - 888
+     - 887
+
+At typical the stops fell at 147.19, 178.91, 300.63, 423.75 and 523.59 us. The same bench
+with the configuration's gear integration at reltol 1e-4 in place of the deck's damped
+trapezoidal one at reltol 1e-3 gave 39.639 dB against 39.636 dB, a fit residual of 2.31 mV
+and 45.41 uW, after four continuations and 2719 CPU seconds (typical, schematic), so the
+cheaper integration moves the gain by 0.003 dB.
 
 Operating point of the whole channel
 ------------------------------------
@@ -94,7 +118,7 @@ The first channel deck ran .op before the transient. Newton, gmin stepping and s
 Channel gain below the row
 --------------------------
 
-The first channel bench run at typical (schematic) gave 36.7 dB from electrode to words, against 38 to 41 dB, while the lna bench alone gives 39.9 dB at its peak. The words follow a 2.5 kHz sine of about 130 mV on a falling offset. The offset is the high-pass transient that starts when SETTLE falls in the middle of a tone cycle. It decays with the 0.8 ms time constant of the corner, so a fit with a constant offset does not remove it. A fit with a slope as well gives 36.1 dB, so the transient does not explain the loss. The lna bench feeds VCML from a 0.38 V source, while bias_gen gives 0.343 V at typical. With the outputs at VCML the folded cascode's NMOS side has less room below the outputs. The slow and fast runs support this: the gain follows VCML, 37.3 dB at slow (VCML 0.383 V) and 34.6 dB at fast (VCML 0.304 V). The next step is an output common mode of its own for the LNA, higher than the input pair's. The row stays open.
+The first channel bench run at typical (schematic) gave 36.7 dB from electrode to words, against 38 to 41 dB, while the lna bench alone gives 39.9 dB at its peak. The words follow a 2.5 kHz sine of about 130 mV on a falling offset. The offset is the high-pass transient that starts when SETTLE falls in the middle of a tone cycle. It decays with the 0.8 ms time constant of the corner, so a fit with a constant offset does not remove it. A fit with a slope as well gives 36.1 dB, so the transient does not explain the loss. The lna bench feeds VCML from a 0.38 V source, while bias_gen gives 0.343 V at typical. With the outputs at VCML the folded cascode's NMOS side has less room below the outputs. The slow and fast runs support this: the gain follows VCML, 37.3 dB at slow (VCML 0.383 V) and 34.6 dB at fast (VCML 0.304 V). The fix was an output common mode of its own for the LNA, at VCM above the input pair's level (LNA design notes, Design); with it the channel gives 39.53 to 39.85 dB at every corner (Runs of the testbench).
 
 Start-up transient
 ------------------

@@ -258,6 +258,10 @@ Options of the channel deck
 The channel deck runs damped trapezoidal integration (xmu 0.45) at reltol 1e-3, with the
 largest step at 20 ns and ``xtrtol=7``, because XSPICE lowers trtol from 7 to 1 as soon as a
 co-simulated device is present. The configuration's gmin and abstol of 1e-15 stay. At
-typical the whole 541.5 us took six runs and 839 CPU seconds, 1.55 CPU seconds a simulated
-microsecond, against 4.9 for the first whole run under gear at reltol 1e-4 (channel bench,
-signoff sim at typical, schematic).
+typical the whole 541.5 us took six runs and 839 to 964 CPU seconds (two runs of the same
+deck with other work on the machine), about 1.7 CPU seconds a simulated microsecond, against
+4.9 for the first whole run under gear at reltol 1e-4; at slow it took one run and 888 CPU
+seconds, at fast seven runs and 887 CPU seconds, within the 20 CPU minutes that the plan
+allows at slow (channel bench, signoff sim, schematic). The same continued bench under gear
+at reltol 1e-4 took 2719 CPU seconds at typical and gave the same gain within 0.003 dB
+(whole-channel design notes, Runs of the testbench).

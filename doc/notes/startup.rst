@@ -102,9 +102,64 @@ Results
 -------
 
 Every figure below is from the schematic netlists of the level-shifted LNA
-and the rest of the channel, run by the start-up bench outside CI. Times
-count from the start of the supply ramp for code 0 and from EN rising for
-code 15.
+and the rest of the channel. Times count from the start of the supply ramp
+for code 0 and from EN rising for code 15.
+
+The bench now runs damped trapezoidal integration at reltol 1e-3 and
+continues after each 'timestep too small' stop from the saved state two clock
+periods earlier, as the channel bench does (simulation time notes,
+Continuation after a stop). With it every corner reaches the end of the
+310 us (``signoff sim signoff/channel.toml startup --corner CORNER``):
+
+.. list-table:: Start-up bench with continuation
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - continuations, CPU seconds
+     - 2, 552
+     - 0, 507
+     - 1, 548
+   * - PR_BIASN in the band, code 0
+     - 12.8 us
+     - 15.0 us
+     - 10.3 us
+   * - X in the band, code 0 and code 15
+     - 21.3 us, 10.0 us
+     - 20.9 us, 9.1 us
+     - 20.6 us, 10.6 us
+   * - element gates G, code 0
+     - not settled, 36 to 46 mV over the last 20 us
+     - not settled, 57 to 61 mV over the last 20 us
+     - 63.4 to 66.6 us
+   * - element gates G, code 15
+     - 20.3 to 23.1 us
+     - 18.4 to 20.0 us
+     - 11.9 to 12.5 us
+   * - integrator common modes, code 0
+     - 152.5 us
+     - 150.0 us
+     - not settled, 19 to 20 mV over the last 20 us
+   * - SETTLE falls, first valid word (code 0)
+     - 90.3 us, 150.5 us
+     - 90.3 us, 150.5 us
+     - 90.3 us, 150.5 us
+   * - largest differential output while SETTLE is high, code 0
+     - 0.056 mV
+     - 0.093 mV
+     - 0.039 mV
+   * - differential output at the first valid word, from its final value, code 0
+     - 0.127 mV
+     - 0.019 mV
+     - 0.136 mV
+
+The startup row stays open: the element gates at code 0 miss the 30 us of
+DR-14 at every corner, and at fast the integrators' common modes still move
+at the end of the first start. The tables below are the earlier runs under
+the configuration's gear integration at reltol 1e-4, with the same figures
+within a few tenths of a microsecond where both have them.
 
 .. list-table:: Typical corner, configuration's options, 20 ns cap (3435 CPU seconds)
    :header-rows: 1
@@ -210,10 +265,9 @@ EN is held low for 10 us only, while the clocks are stopped. The budget of
 The fast run with the configuration's options reached its first valid word
 (150.5 us) after about 33 CPU minutes and was stopped at 50 CPU minutes, and
 the offset run at slow had not reached its first valid word after 24 CPU
-minutes, so neither has figures yet. The bench's run limit is set to 110
-minutes, which holds the 57 CPU
-minutes of the typical run and the longer main and offset runs at slow,
-far above the budget.
+minutes, so neither has figures yet. With continuation and the cheaper
+integration one run takes 507 to 552 CPU seconds at the three corners, and
+the bench's run limit is 30 minutes.
 
 Design failures
 ---------------
