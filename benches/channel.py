@@ -22,8 +22,8 @@ from pathlib import Path
 import numpy
 
 import words
-from continuation import (PERIOD, SimulationError, environment_file, node_voltages, read_lines, read_raw,
-                          row_at, settle_fall, simulate, stop_time)
+from continuation import (BACKUP_PERIODS, LARGEST_STEPS, PERIOD, SimulationError, environment_file, finish_run,
+                          node_voltages, read_lines, row_at, settle_fall, simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
@@ -31,8 +31,6 @@ CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_ge
 
 RELEASE_PERIODS = 259
 TONE_HZ = 2.5e3
-BACKUP_PERIODS = 2
-LARGEST_STEPS = ("20n", "17n", "14n", "11n")
 MOST_RUNS = 16
 
 
@@ -87,22 +85,9 @@ def main(argv=None):
         log, code, cpu = simulate(run_folder, deck(template, start, stop, LARGEST_STEPS[largest], cards, netlist, header),
                                   replay)
         seconds += cpu
-        stopped = stop_time(log)
-        if stopped is None and code != 0:
-            raise SimulationError(f"ngspice exited with {code} without a timestep stop; see {run_folder / 'channel.log'}")
-        for bad in ("Error", "error:", "Warning simulated event is in the past", "unreadable line"):
-            if bad in log and stopped is None:
-                raise SimulationError(f"'{bad}' in {run_folder / 'channel.log'}")
-        names, data = read_raw(run_folder / "channel.raw")
-        end = start + data[-1, 0]
-        print(f"run{run}: {start * 1e6:.4f} us to {end * 1e6:.4f} us, largest step {LARGEST_STEPS[largest]}, "
-              f"{cpu:.0f} CPU s" + (f", stopped at {stopped * 1e6 + start * 1e6:.4f} us" if stopped else ""),
-              file=sys.stderr)
-        if stopped is None and abs(end - stop) > 1e-9:
-            raise SimulationError(f"run{run} ended at {end * 1e6:.4f} us without a stop")
-
-        # the restart point: two clock periods before the stop
-        until = stop if stopped is None else (numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
+        stopped, names, data, restart = finish_run("channel", run, run_folder, log, code, cpu, start, stop,
+                                                   LARGEST_STEPS[largest], "channel.raw")
+        until = stop if stopped is None else restart
         if stopped is not None and until < 2e-6:
             # a stop in the supply ramp starts the run again from the beginning with a smaller step
             if largest + 1 >= len(LARGEST_STEPS):
@@ -128,6 +113,11 @@ def main(argv=None):
     else:
         raise SimulationError(f"the run did not end within {MOST_RUNS} runs")
 
+    # energy in nJ over the whole run, plus IBIAS times 1.2 V
+    energy_nj = dict(zip(names, data[-1])).get("v(energy)")
+    if energy_nj is None:
+        raise SimulationError("the last run saved no v(energy)")
+    power_uw = energy_nj * 1e-9 / stop * 1e6 + 1.2
     if first is None:
         raise SimulationError("no run holds the release")
     names, data, offset, fall = first
@@ -139,10 +129,6 @@ def main(argv=None):
                     abs(at_release["v(xchan.xlna.xn)"] - at_release["v(xchan.xlna.lsp)"]))
     except KeyError as missing:
         raise SimulationError(f"no saved voltage {missing} at the release") from None
-    # energy in nJ over the whole run, plus IBIAS times 1.2 V
-    last_names, last_data = read_raw(folder / f"run{run}" / "channel.raw")
-    energy_nj = dict(zip(last_names, last_data[-1]))["v(energy)"]
-    power_uw = energy_nj * 1e-9 / stop * 1e6 + 1.2
 
     word_file = folder / "words.txt"
     word_file.write_text(f"# settle falls {fall * 1e9:.3f}\n"

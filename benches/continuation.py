@@ -11,6 +11,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -18,6 +19,9 @@ import numpy
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PERIOD = 312.5e-9
 STOP_PATTERN = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+BACKUP_PERIODS = 2
+LARGEST_STEPS = ("20n", "17n", "14n", "11n")
+BAD_IN_LOG = ("Error", "error:", "No matching", "Warning simulated event is in the past", "unreadable line")
 
 
 class SimulationError(RuntimeError):
@@ -141,3 +145,27 @@ def simulate(folder, text, replay, name="channel"):
     (folder / f"{name}.log").write_text(log)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return log, result.returncode, seconds
+
+
+def finish_run(name, run, folder, log, code, cpu, start, stop, step, raw):
+    """Check one run, read its saved nodes and report it.
+
+    Returns the stop in the run's own time (None when it reached the end), the
+    saved names and rows, and the clock period start BACKUP_PERIODS before the
+    stop in absolute time, from which a continuation starts.
+    """
+    stopped = stop_time(log)
+    if stopped is None and code != 0:
+        raise SimulationError(f"{name}: ngspice exited with {code} without a timestep stop; see {folder / (name + '.log')}")
+    if stopped is None:
+        for bad in BAD_IN_LOG:
+            if bad in log:
+                raise SimulationError(f"{name}: '{bad}' in {folder / (name + '.log')}")
+    names, data = read_raw(folder / raw)
+    end = start + data[-1, 0]
+    print(f"{name} run{run}: {start * 1e6:.4f} us to {end * 1e6:.4f} us, largest step {step}, {cpu:.0f} CPU s"
+          + (f", stopped at {(start + stopped) * 1e6:.4f} us" if stopped is not None else ""), file=sys.stderr)
+    if stopped is None and abs(end - stop) > 1e-9:
+        raise SimulationError(f"{name}: run{run} ended at {end * 1e6:.4f} us without a stop")
+    restart = None if stopped is None else (numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
+    return stopped, names, data, restart

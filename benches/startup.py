@@ -9,7 +9,7 @@ from pathlib import Path
 import continuation
 import numpy
 import settle
-from continuation import PERIOD
+from continuation import BACKUP_PERIODS, LARGEST_STEPS, PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -20,8 +20,6 @@ MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.t
 
 
 SimulationError = continuation.SimulationError
-BACKUP_PERIODS = 2
-LARGEST_STEPS = ("20n", "17n", "14n", "11n")
 MOST_RUNS = 24
 
 
@@ -199,22 +197,9 @@ def run_continued(name, text, folder, stop, params):
                           f"{LARGEST_STEPS[largest]} uic", text)
         log, code, cpu = continuation.simulate(run_folder, body, replay, name)
         seconds += cpu
-        stopped = continuation.stop_time(log)
-        if stopped is None and code != 0:
-            raise SimulationError(f"{name}: ngspice exited with {code}; see {run_folder / (name + '.log')}")
-        if stopped is None:
-            for bad in ("Error", "error:", "No matching", "Warning simulated event is in the past"):
-                if bad in log:
-                    raise SimulationError(f"{name}: '{bad}' in {run_folder / (name + '.log')}")
-        names, data = continuation.read_raw(run_folder / "startup.raw")
-        end = start + data[-1, 0]
-        print(f"{name} run{run}: {start * 1e6:.4f} us to {end * 1e6:.4f} us, largest step {LARGEST_STEPS[largest]}, "
-              f"{cpu:.0f} CPU s" + (f", stopped at {(start + stopped) * 1e6:.4f} us" if stopped else ""),
-              file=sys.stderr)
-        if stopped is None and abs(end - stop) > 1e-9:
-            raise SimulationError(f"{name}: run{run} ended at {end * 1e6:.4f} us without a stop")
-        until = stop + PERIOD if stopped is None else \
-            (numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
+        stopped, names, data, restart = continuation.finish_run(name, run, run_folder, log, code, cpu, start, stop,
+                                                                LARGEST_STEPS[largest], "startup.raw")
+        until = stop + PERIOD if stopped is None else restart
         if stopped is not None and until <= start + 1e-12:
             if largest + 1 >= len(LARGEST_STEPS):
                 raise SimulationError(f"{name}: run{run} stopped within {BACKUP_PERIODS} periods of its start "

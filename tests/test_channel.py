@@ -9,15 +9,16 @@ CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import channel  # noqa: E402
+import continuation  # noqa: E402
 
 
 def test_ascii_raw_and_the_saved_row():
-    names, data = channel.read_raw(CASES / "channel_raw_ascii.txt")
+    names, data = continuation.read_raw(CASES / "channel_raw_ascii.txt")
     assert names[0] == "time" and data.shape == (3, 5)
-    row = channel.row_at(names, data, 312.5e-9)
+    row = continuation.row_at(names, data, 312.5e-9)
     assert row["v(xchan.xlna.xp)"] == pytest.approx(0.3)
     with pytest.raises(ValueError):
-        channel.row_at(names, data, 400e-9)
+        continuation.row_at(names, data, 400e-9)
 
 
 def test_binary_raw_reads_the_same_values(tmp_path):
@@ -25,41 +26,41 @@ def test_binary_raw_reads_the_same_values(tmp_path):
               "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n").encode()
     path = tmp_path / "b.raw"
     path.write_bytes(header + struct.pack("<4d", 0.0, 0.5, 1e-6, 0.25))
-    names, data = channel.read_raw(path)
+    names, data = continuation.read_raw(path)
     assert names == ["time", "v(a)"]
     assert data[1, 1] == 0.25 and data[1, 0] == 1e-6
     path.write_bytes(header + struct.pack("<3d", 0.0, 0.5, 1e-6))
     with pytest.raises(ValueError):
-        channel.read_raw(path)
+        continuation.read_raw(path)
 
 
 def test_garbled_and_missing_raw_fail(tmp_path):
     with pytest.raises(ValueError):
-        channel.read_raw(CASES / "channel_raw_garbled.txt")
+        continuation.read_raw(CASES / "channel_raw_garbled.txt")
     with pytest.raises(OSError):
-        channel.read_raw(tmp_path / "absent.raw")
+        continuation.read_raw(tmp_path / "absent.raw")
 
 
 def test_cards_leave_out_device_nodes_and_currents():
-    names, data = channel.read_raw(CASES / "channel_raw_ascii.txt")
-    cards = channel.node_voltages(channel.row_at(names, data, 625e-9))
+    names, data = continuation.read_raw(CASES / "channel_raw_ascii.txt")
+    cards = continuation.node_voltages(continuation.row_at(names, data, 625e-9))
     assert cards == [".ic v(xchan.xlna.xp) = 0.33", ".ic v(energy) = 3"]
 
 
 def test_stop_time():
-    assert channel.stop_time("doAnalyses: TRAN:  Timestep too small; time = 0.000117344, timestep = 2.5e-20") \
+    assert continuation.stop_time("doAnalyses: TRAN:  Timestep too small; time = 0.000117344, timestep = 2.5e-20") \
         == pytest.approx(117.344e-6)
-    assert channel.stop_time("No. of Data Rows : 7926") is None
-    with pytest.raises(channel.SimulationError):
-        channel.stop_time("Timestep too small; time = 1e-5\nTimestep too small; time = 2e-5")
+    assert continuation.stop_time("No. of Data Rows : 7926") is None
+    with pytest.raises(continuation.SimulationError):
+        continuation.stop_time("Timestep too small; time = 1e-5\nTimestep too small; time = 2e-5")
 
 
 def test_log_lines_move_to_absolute_time_and_stop_at_the_restart():
-    kept = channel.read_lines(CASES / "channel_bits.txt", 100e-6, 100e-6 + 600e-9, 4)
+    kept = continuation.read_lines(CASES / "channel_bits.txt", 100e-6, 100e-6 + 600e-9, 4)
     assert [fields for _, fields in kept] == [["0", "1", "0"], ["1", "1", "1"]]
     assert kept[1][0] == pytest.approx(100e-6 + 468.75e-9)
     with pytest.raises(ValueError):
-        channel.read_lines(CASES / "channel_bits.txt", 0.0, 1.0, 2)
+        continuation.read_lines(CASES / "channel_bits.txt", 0.0, 1.0, 2)
 
 
 def test_a_continuation_shifts_the_sources():

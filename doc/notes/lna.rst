@@ -163,6 +163,17 @@ converges in 1 to 3 s at typ, slow and fast. The file must be made again
 ``tests/patches/nodeset_x_zero.patch`` with it. The X guard then fails any
 deck whose operating point is not the intended one.
 
+Stability deck without an operating point (open). The stability deck
+(benches/stability_lna.sp) puts its loop-breaking probes between the OTA
+outputs and the rest of the LNA. In this revision its operating point at
+typical fails gmin and source stepping and falls back to ngspice's transient
+operating point, which leaves X 585 mV from its follower, so the X guard
+fails the deck; at slow it does not converge at all. Leaving out the
+nodeset, leaving out its bias and element nodes, and allowing 100000 Newton
+iterations (as the lna deck does) all gave the same fallback (stability
+deck at typical, schematic, run by hand). The cause is not found yet; the
+four stability rows stay in signoff/pending with the fast figures.
+
 Results
 -------
 

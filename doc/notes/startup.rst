@@ -272,6 +272,13 @@ the bench's run limit is 30 minutes.
 Design failures
 ---------------
 
+Comment lines refused in the word file
+   Once the decimator's wrapper wrote the SETTLE fall and the replay count
+   into words.txt as lines starting with '#', the word reader of
+   benches/settle.py took them as garbled words and failed the bench. It
+   now skips comment lines, as benches/words.py does; a word line that is
+   garbled still fails.
+
 Settled while still ramping
    The first measure took each node's final value as its mean over the last
    5 us and never asked whether the node had stopped moving. At fast,
