@@ -32,7 +32,7 @@ The whole channel runs on first-cut transistors at every corner, with the decima
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). CPU time of the heavy benches on this machine: the channel run 964, 888 and 887 CPU seconds at typical, slow and fast, the start-up run 507 to 552, the lna bench 4 to 6 minutes and the trim search up to 4 minutes a point.
 
-The CI run of revision 27a4f89 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1405 s of wall time, 23 minutes, and 5839 s of CPU time, 97.3 CPU minutes, and ended with SIGNOFF OPEN: 8 of the 21 rows passed (lna_gain, lna_f_high, noise, cmrr, power, function_typ, function and the project's lna_hd3) and every other failed item is listed in `signoff/pending`. In that run the channel bench took 984, 899 and 913 CPU seconds at typical, slow and fast and the start-up bench 565 to 581.
+The CI run of revision 6d192c8 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1404 s of wall time, 23 minutes, and 5672 s of CPU time, 94.5 CPU minutes, and ended with SIGNOFF OPEN: 8 of the 21 rows passed (lna_gain, lna_f_high, noise, cmrr, power, function_typ, function and the project's lna_hd3) and every other failed item is listed in `signoff/pending`. In that run the channel bench took 1011, 935 and 989 CPU seconds at typical, slow and fast and the start-up bench 553 to 589.
 
 ## Fresh machine
 
