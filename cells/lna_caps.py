@@ -6,6 +6,8 @@ CIN_UNITS = 107
 CF_UNITS = 1
 PITCH = 80
 SYMBOL = "sg13g2_pr/cap_cmim.sym"
+# output loads, which set the upper edge and the cmfb margin
+LOADS = (("CLP", "100u", "OUTP", "VSS"), ("CLN", "100u", "OUTN", "VSS"), ("CLD", "73u", "OUTP", "OUTN"))
 PORTS = (("INP", "ipin"), ("INN", "ipin"), ("XP", "iopin"), ("XN", "iopin"),
          ("OUTP", "iopin"), ("OUTN", "iopin"), ("VSS", "iopin"))
 
@@ -68,6 +70,13 @@ def main():
         top, bottom = nets(role, half)
         out.append("C {%s} %d %d 0 0 {name=C%d model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
                    % (SYMBOL, x, y, index + 1, UNIT, UNIT))
+        for dy, net in ((-30, top), (30, bottom)):
+            label += 1
+            out.append("C {lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}" % (x, y + dy, label, net))
+    for index, (name, side, top, bottom) in enumerate(LOADS):
+        x, y = -200, 200 * index
+        out.append("C {%s} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
+                   % (SYMBOL, x, y, name, side, side))
         for dy, net in ((-30, top), (30, bottom)):
             label += 1
             out.append("C {lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}" % (x, y + dy, label, net))

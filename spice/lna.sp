@@ -16,11 +16,6 @@ xrn3 MN2 LSP VDD VSS PR_BIASP PR_BIASN pseudo_res
 xsp XP LSN SETTLE VSS settle_switch
 xsn XN LSP SETTLE VSS settle_switch
 
-* output load, sets the upper edge and the cmfb margin
-xclp OUTP VSS cap_cmim w=100u l=100u m=1
-xcln OUTN VSS cap_cmim w=100u l=100u m=1
-xcld OUTP OUTN cap_cmim w=73u l=73u m=1
-
 * estimated wire loads
 cwxp XP VSS 5f
 cwxn XN VSS 5f
