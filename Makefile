@@ -43,8 +43,22 @@ $(VENV)/.done:
 test: venv all
 	python -m pytest -q tests
 
+# the project's own rules on every drawn leaf, which the layout lists in DRAWN
+DRAWN :=
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: rules
+rules:
+ifeq ($(strip $(DRAWN)),)
+	@echo "rules: no leaf is drawn yet"
+else
+	@status=0; for leaf in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/rule_checks.py $(BUILD)/gds/$$leaf.gds || status=1; \
+	done; exit $$status
+endif
+
 # every configuration in signoff/, then the open rows
-check: test
+check: test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
