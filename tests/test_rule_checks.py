@@ -71,6 +71,7 @@ def tie_fail():
             + tie(100, 0, contact=False) + [box("Activ", 102, 0, 104, 1)]
             + tie(200, 0, nwell=True) + [box("Activ", 205, 0, 207, 1)])
 
+
 TIE_FAIL_PLACES = [
     (21.0, 0.0, 21.1, 1.0),
     (102.0, 0.0, 104.0, 1.0),
@@ -146,6 +147,7 @@ def drawn(tmp_path_factory):
         "no_cell": {},
         "empty_cell": {"empty_cell": []},
         "two_tops": {"first": tie_pass(), "second": tie_fail()},
+        "named": {"other": tie_pass(), "named": tie_fail()},
     }
     drawings = [{"path": str(folder / f"{name}.gds"), "cells": content} for name, content in cells.items()]
     subprocess.run([klayout_python(), str(DRAW)], input=json.dumps(drawings), text=True, check=True)
@@ -230,17 +232,18 @@ def test_spacing_limits_just_outside_are_found_at_the_gap(drawn, name):
     result = check(paths[f"{name}_fail"])
     found = violations(result)
     for rule, layer, gap, space in expected[name]:
-        centre = ((gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2)
+        center = ((gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2)
         near = (gap[0] - space, gap[1] - 0.001, gap[2] + space, gap[3] + 0.001)
         hits = [place for found_rule, found_layer, place in found
-                if (found_rule, found_layer) == (rule, layer) and contains(place, centre)]
+                if (found_rule, found_layer) == (rule, layer) and contains(place, center)]
         assert len(hits) == 1, (rule, gap, found)
         assert contains(near, hits[0][:2]) and contains(near, hits[0][2:]), (rule, gap, hits)
     assert_summary(result, len(expected[name]))
 
 
-def test_top_cell_named_like_the_file_or_given(drawn, tmp_path):
+def test_top_cell_named_like_the_file_or_given(drawn):
     paths, _ = drawn
+    assert_summary(check(paths["named"]), 4)
     assert check(paths["two_tops"]).returncode == 2
     assert_summary(check(paths["two_tops"], "--top", "first"), 0)
     assert_summary(check(paths["two_tops"], "--top", "second"), 4)
@@ -269,9 +272,11 @@ def test_make_rules_with_no_leaf_drawn(tmp_path):
     assert "no leaf is drawn yet" in result.stdout
 
 
-def test_make_rules_fails_on_a_missing_leaf(drawn, tmp_path):
+def test_make_rules_fails_on_a_missing_or_unreadable_leaf(drawn, tmp_path):
     paths, _ = drawn
     (tmp_path / "gds").mkdir()
     (tmp_path / "gds" / "tie_pass.gds").write_bytes(paths["tie_pass"].read_bytes())
+    (tmp_path / "gds" / "garbled.gds").write_text("not a layout\n")
     assert make_rules(tmp_path, "tie_pass").returncode == 0
-    assert make_rules(tmp_path, "tie_pass nokit_leaf").returncode != 0
+    assert make_rules(tmp_path, "tie_pass missing").returncode != 0
+    assert make_rules(tmp_path, "garbled tie_pass").returncode != 0
