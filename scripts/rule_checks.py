@@ -162,7 +162,7 @@ def main():
         print(violation)
         count += 1
 
-    print(f"{top.name} in {arguments.gds}: {count} violations")
+    print(f"{top.name} in {arguments.gds}: {count} violation{'' if count == 1 else 's'}")
     return 0 if count == 0 else 1
 
 

@@ -176,7 +176,8 @@ def violations(result):
 
 
 def assert_summary(result, count):
-    assert result.stdout.splitlines()[-1].endswith(f": {count} violations"), result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1].endswith(f": {count} violation{'' if count == 1 else 's'}"), \
+        result.stdout + result.stderr
     assert result.returncode == (0 if count == 0 else 1)
 
 
@@ -258,7 +259,7 @@ def test_bad_input_fails(drawn, name, message):
     result = check(paths.get(name, paths["tie_pass"].with_name("missing.gds")))
     assert result.returncode == 2
     assert message in result.stderr
-    assert "violations" not in result.stdout
+    assert "violation" not in result.stdout
 
 
 def make_rules(build, drawn_leaves):
