@@ -25,7 +25,7 @@ LAYERS = {
 TIE_REACH = 20.0
 
 # the reach of a tie is a polygon inscribed in its circle, with a vertex on each axis and
-# diagonal, so it falls short of the circle by at most 6 nm and never passes a far N+ part
+# diagonal, so it falls short of the circle by 6 nm at most and errs towards a violation
 DISC_SIDES = 128
 
 # rule, layer, space (um), width above (um), parallel run above (um)

@@ -132,8 +132,8 @@ the kit's KLayout DRC deck, under its names:
 Every tie is grown by a 128-sided polygon inscribed in a 20 um circle, with
 vertices on the axes and on the diagonals, and the part of each N+ area outside
 the grown ties is reported with its bounding box. Between its vertices the
-polygon lies up to 6 nm inside the circle, so the check can only err towards a
-violation. Note that the kit's own LU.b grows the ties in 0.5 um steps and
+polygon lies up to 6 nm inside the circle, so the check errs towards a
+violation by 6 nm at most. Note that the kit's own LU.b grows the ties in 0.5 um steps and
 flags an N+ region only when no part of it is within reach, while this check
 reports every part that is out of reach.
 
