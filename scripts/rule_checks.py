@@ -30,7 +30,7 @@ DISC_SIDES = 128
 
 # rule, layer, space (um), width above (um), parallel run above (um)
 SPACING_RULES = [
-    ("M1.e", "Metal1", 0.22, 0.3, 1.0),
+    ("M1.e", "Metal1", 0.22, 0.3, 0.0),
     ("M1.f", "Metal1", 0.6, 10.0, 10.0),
     *[(f"M{n}.e", f"Metal{n}", 0.24, 0.39, 1.0) for n in range(2, 6)],
     *[(f"M{n}.f", f"Metal{n}", 0.6, 10.0, 10.0) for n in range(2, 6)],

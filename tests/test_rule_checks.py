@@ -96,8 +96,11 @@ def spacing_cases(rule, layer, space, width, run, neighbor, margin):
     clear_width = width + max(0.1, width / 5)
     clear_space = round(space - 0.03, 3)
     clear_run = run * 2
+    clear_run = clear_run or 1.0
     inside = [(width, clear_space, clear_run, neighbor), (clear_width, space, clear_run, neighbor),
-               (clear_width, clear_space, run, neighbor), (clear_width, space, clear_run, clear_width)]
+              (clear_width, space, clear_run, clear_width)]
+    if run:
+        inside.append((clear_width, clear_space, run, neighbor))
     outside = [(width + 0.01, clear_space, clear_run, neighbor), (clear_width, space - 0.01, clear_run, neighbor),
                (clear_width, clear_space, run + 0.01, neighbor), (clear_width, space - 0.01, clear_run, clear_width)]
     pitch = clear_run + 2 * margin + 10 * space + 10
@@ -121,7 +124,7 @@ def spacing_layouts(rules):
     return passing, failing, expected
 
 
-METAL1_RULES = [("M1.e", "Metal1", 0.22, 0.3, 1.0, 0.16, 1.0),
+METAL1_RULES = [("M1.e", "Metal1", 0.22, 0.3, 0.0, 0.16, 1.0),
                 ("M1.f", "Metal1", 0.6, 10.0, 10.0, 0.16, 1.0)]
 METALN_RULES = [rule for n in range(2, 6)
                 for rule in ((f"M{n}.e", f"Metal{n}", 0.24, 0.39, 1.0, 0.2, 1.0),

@@ -53,7 +53,7 @@ Rules
    * - M1.e
      - Metal1
      - 0.22 um space
-     - beside a line wider than 0.3 um over a run above 1 um
+     - beside a line wider than 0.3 um over any run
    * - M1.f
      - Metal1
      - 0.6 um space
@@ -71,9 +71,9 @@ Rules
      - 5 um space
      - beside a line wider than 5 um over a run above 50 um
 
-The run above 1 um and the 0.6 um space at 10 um are read for Metal1 as well
-as for Metal2 to Metal5, as in the kit's rules M1.e and M1.f. The rule names
-are the kit's.
+Metal1 takes its 0.22 um beside a wide line over any parallel run, which is
+stricter than the kit's M1.e (a run above 1 um), and the 0.6 um space at
+10 um as Metal2 to Metal5 do. The rule names are the kit's.
 
 A wide line is what is left when the layer is shrunk by half the width limit
 and grown back by the same amount, so a line exactly at the limit is not wide.
