@@ -4,63 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {element halves, sources and well on the midpoint M; 10 pA forward current at code 8} -60 80 0 0 0.15 0.15 {}
-T {0.3 um fingers like M5, so the element tracks its replica over process} -60 100 0 0 0.15 0.15 {}
-T {2 nA from the dac mirror} 540 -220 0 0 0.15 0.15 {}
-T {thick oxide follower of M, no tunnelling into the midpoint} 300 -60 0 0 0.15 0.15 {}
-T {matches M3, so T copies M} 640 -110 0 0 0.15 0.15 {}
-T {replica diode, 100 element fingers; short L keeps G within 30 us} 640 -10 0 0 0.15 0.15 {}
-T {1 nA sink, 1/100 of the pr_biasn diode} 640 110 0 0 0.15 0.15 {}
-N 20 -30 20 -60 {lab=M}
-N 20 -60 220 -60 {lab=M}
-N 220 -60 220 -30 {lab=M}
-N 300 -260 700 -260 {lab=VDD}
-N 300 200 700 200 {lab=VSS}
-N 500 -260 500 -230 {lab=VDD}
-N 500 -170 500 -150 {lab=S}
-N 500 -150 500 -130 {lab=S}
-N 500 -150 620 -150 {lab=S}
-N 620 -150 620 -130 {lab=S}
-N 500 -70 500 200 {lab=VSS}
-N 620 -70 620 -50 {lab=T}
-N 620 -50 620 -30 {lab=T}
-N 580 -100 580 -50 {lab=T}
-N 580 -50 620 -50 {lab=T}
-N 620 30 620 50 {lab=G}
-N 620 50 620 70 {lab=G}
-N 580 0 580 50 {lab=G}
-N 580 50 620 50 {lab=G}
-N 620 130 620 200 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=G}
-C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=M}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=G}
-C {lab_pin.sym} 220 0 0 1 {name=l5 sig_type=std_logic lab=M}
-C {lab_pin.sym} 220 30 0 1 {name=l6 sig_type=std_logic lab=B}
-C {lab_pin.sym} 120 -60 0 1 {name=l7 sig_type=std_logic lab=M}
-C {lab_pin.sym} 300 -260 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 200 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -200 0 0 {name=M6 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -200 0 0 {name=l10 sig_type=std_logic lab=PR_BIASP}
-C {lab_pin.sym} 500 -200 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 -150 0 0 {name=l12 sig_type=std_logic lab=S}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -100 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -100 0 0 {name=l13 sig_type=std_logic lab=M}
-C {lab_pin.sym} 500 -100 0 1 {name=l14 sig_type=std_logic lab=S}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -100 0 1 {name=l15 sig_type=std_logic lab=S}
-C {lab_pin.sym} 620 -50 0 1 {name=l16 sig_type=std_logic lab=T}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5 l=2u w=30u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 0 0 1 {name=l17 sig_type=std_logic lab=T}
-C {lab_pin.sym} 620 50 0 1 {name=l18 sig_type=std_logic lab=G}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M7 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 100 0 0 {name=l19 sig_type=std_logic lab=PR_BIASN}
-C {lab_pin.sym} 620 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=A}
-C {iopin.sym} -300 -380 0 0 {name=p2 lab=B}
-C {iopin.sym} -300 -360 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -300 -340 0 0 {name=p4 lab=VSS}
-C {ipin.sym} -300 -320 0 0 {name=p5 lab=PR_BIASP}
-C {ipin.sym} -300 -300 0 0 {name=p6 lab=PR_BIASN}
+T {element halves, sources and well on the midpoint M
+10 pA forward current at code 8
+0.3 um fingers like M5, so the element
+tracks its replica over process} -160 -190 0 0 0.2 0.2 {}
+T {2 nA from the dac mirror} 600 -245 0 0 0.2 0.2 {}
+T {thick oxide follower of M,
+no tunnelling into the midpoint} 600 -95 0 0 0.2 0.2 {}
+T {matches M3, so T copies M} 1100 -125 0 0 0.2 0.2 {}
+T {replica diode, 100 element fingers
+short L keeps G within 30 us} 1100 -15 0 0 0.2 0.2 {}
+T {1 nA sink, 1/100 of the pr_biasn diode} 1100 175 0 0 0.2 0.2 {}
+N -20 -30 -20 -70 {lab=M}
+N -20 -70 180 -70 {lab=M}
+N 180 -70 180 -30 {lab=M}
+N 180 -70 440 -70 {lab=M}
+N -20 0 -80 0 {lab=M}
+N 180 0 240 0 {lab=M}
+N 20 0 140 0 {lab=G}
+N 80 0 80 120 {lab=G}
+N 80 120 1000 120 {lab=G}
+N -20 30 -20 60 {lab=A}
+N -20 60 -140 60 {lab=A}
+N 180 30 180 60 {lab=B}
+N 180 60 300 60 {lab=B}
+N 380 -300 480 -300 {lab=VDD}
+N 480 -300 480 -260 {lab=VDD}
+N 480 -230 540 -230 {lab=VDD}
+N 380 -230 440 -230 {lab=PR_BIASP}
+N 480 -200 480 -100 {lab=S}
+N 480 -70 540 -70 {lab=S}
+N 480 -160 1000 -160 {lab=S}
+N 1000 -160 1000 -140 {lab=S}
+N 1000 -110 1060 -110 {lab=S}
+N 960 -110 960 -50 {lab=T}
+N 960 -50 1000 -50 {lab=T}
+N 1000 -80 1000 -20 {lab=T}
+N 1000 10 1060 10 {lab=T}
+N 960 10 960 80 {lab=G}
+N 960 80 1000 80 {lab=G}
+N 1000 40 1000 160 {lab=G}
+N 880 190 960 190 {lab=PR_BIASN}
+N 1000 190 1060 190 {lab=VSS}
+N 1000 220 1000 280 {lab=VSS}
+N 480 -40 480 280 {lab=VSS}
+N 380 280 1000 280 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 1 {name=M1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=M}
+C {lab_pin.sym} 240 0 0 1 {name=l2 sig_type=std_logic lab=M}
+C {lab_pin.sym} 80 60 0 1 {name=l3 sig_type=std_logic lab=G}
+C {lab_pin.sym} 300 -70 0 1 {name=l9 sig_type=std_logic lab=M}
+C {lab_pin.sym} 700 -160 0 1 {name=l10 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1000 -35 0 1 {name=l11 sig_type=std_logic lab=T}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -230 0 0 {name=M6 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -230 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -70 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -70 0 1 {name=l5 sig_type=std_logic lab=S}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -110 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -110 0 1 {name=l6 sig_type=std_logic lab=S}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 10 0 0 {name=M5 l=2u w=30u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 10 0 1 {name=l7 sig_type=std_logic lab=T}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 190 0 0 {name=M7 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 190 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {iopin.sym} -140 60 0 1 {name=p1 lab=A}
+C {iopin.sym} 300 60 0 0 {name=p2 lab=B}
+C {iopin.sym} 380 -300 0 1 {name=p3 lab=VDD}
+C {iopin.sym} 380 280 0 1 {name=p4 lab=VSS}
+C {ipin.sym} 380 -230 0 0 {name=p5 lab=PR_BIASP}
+C {ipin.sym} 880 190 0 0 {name=p6 lab=PR_BIASN}
