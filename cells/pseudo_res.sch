@@ -11,10 +11,10 @@ tracks its replica over process} -160 -190 0 0 0.2 0.2 {}
 T {2 nA from the dac mirror} 600 -245 0 0 0.2 0.2 {}
 T {thick oxide follower of M,
 no tunnelling into the midpoint} 600 -95 0 0 0.2 0.2 {}
-T {matches M3, so T copies M} 1100 -125 0 0 0.2 0.2 {}
+T {matches M3, so T copies M} 1120 -125 0 0 0.2 0.2 {}
 T {replica diode, 100 element fingers
-short L keeps G within 30 us} 1100 -15 0 0 0.2 0.2 {}
-T {1 nA sink, 1/100 of the pr_biasn diode} 1100 175 0 0 0.2 0.2 {}
+short L keeps G within 30 us} 1120 -15 0 0 0.2 0.2 {}
+T {1 nA sink, 1/100 of the pr_biasn diode} 1120 175 0 0 0.2 0.2 {}
 N -20 -30 -20 -70 {lab=M}
 N -20 -70 180 -70 {lab=M}
 N 180 -70 180 -30 {lab=M}
