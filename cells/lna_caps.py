@@ -4,10 +4,14 @@ import sys
 UNIT = "5.7u"
 CIN_UNITS = 107
 CF_UNITS = 1
-PITCH = 80
+PITCH = 120
+ROW_PITCH = 140
+ROW_UNITS = 12
 SYMBOL = "sg13g2_pr/cap_cmim.sym"
 # output loads, which set the upper edge and the cmfb margin
 LOADS = (("CLP", "100u", "OUTP", "VSS"), ("CLN", "100u", "OUTN", "VSS"), ("CLD", "73u", "OUTP", "OUTN"))
+GROUPS = (("CIN", "P", "cin p"), ("CIN", "N", "cin n"), ("CF", "P", "cf p"), ("CF", "N", "cf n"),
+          ("DUMMY", None, "dummies"))
 PORTS = (("INP", "ipin"), ("INN", "ipin"), ("XP", "iopin"), ("XN", "iopin"),
          ("OUTP", "iopin"), ("OUTN", "iopin"), ("VSS", "iopin"))
 
@@ -58,28 +62,91 @@ def nets(role, half):
     return ("VSS", "VSS")
 
 
+def units_by_role():
+    groups = {}
+    for index, (cell, role) in enumerate(sorted(layout().items())):
+        groups.setdefault(role, []).append("C%d" % (index + 1))
+    return groups
+
+
+class Sheet:
+    def __init__(self):
+        self.texts, self.wires, self.parts = [], [], []
+        self.labels = 0
+
+    def wire(self, *points, net):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.wires.append("N %d %d %d %d {lab=%s}" % (x1, y1, x2, y2, net))
+
+    def label(self, x, y, net, right):
+        self.labels += 1
+        self.parts.append("C {lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}"
+                          % (x, y, int(right), self.labels, net))
+
+    def cap(self, x, y, name, side):
+        self.parts.append("C {%s} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
+                          % (SYMBOL, x, y, name, side, side))
+
+    def array(self, x0, names, top, bottom, title):
+        # top plates on a spine at the left, bottom plates on one at the right
+        columns = min(len(names), ROW_UNITS)
+        left, right = x0 - 40, x0 + (columns - 1) * PITCH + 40
+        self.texts.append("T {%s} %d %d 0 0 0.3 0.3 {}" % (title, left, -150))
+        rows = [names[start:start + columns] for start in range(0, len(names), columns)]
+        for number, row in enumerate(rows):
+            y = number * ROW_PITCH
+            xs = [x0 + column * PITCH for column in range(len(row))]
+            for x, name in zip(xs, row):
+                self.cap(x, y, name, UNIT)
+            self.wire((left, y - 30), *[(x, y - 30) for x in xs], net=top)
+            self.wire(*[(x, y + 30) for x in xs], (right, y + 30), net=bottom)
+            if number:
+                self.wire((left, y - ROW_PITCH - 30), (left, y - 30), net=top)
+                self.wire((right, y - ROW_PITCH + 30), (right, y + 30), net=bottom)
+        last = (len(rows) - 1) * ROW_PITCH
+        self.wire((right, last + 30), (right, last + 70), net=bottom)
+        self.label(right, last + 70, bottom, right=True)
+        if top == bottom:
+            self.wire((left, last - 30), (left, last + 70), (right, last + 70), net=top)
+        else:
+            self.wire((left, -70), (left, -30), net=top)
+            self.label(left, -70, top, right=False)
+        return right + 40
+
+    def loads(self, x0):
+        # CLD across the outputs between CLP and CLN
+        (plus, plus_side, plus_net, ground), (minus, minus_side, minus_net, _), (across, across_side, *_) = LOADS
+        self.texts.append("T {output loads, which set the upper edge\nand the cmfb margin} %d %d 0 0 0.3 0.3 {}"
+                          % (x0 - 60, -150))
+        self.cap(x0, 0, plus, plus_side)
+        self.cap(x0 + 160, 0, across, across_side)
+        self.cap(x0 + 320, 0, minus, minus_side)
+        self.wire((x0 - 60, -30), (x0, -30), (x0 + 160, -30), net=plus_net)
+        self.label(x0 - 60, -30, plus_net, right=False)
+        self.wire((x0 + 160, 30), (x0 + 160, 80), (x0 + 240, 80), (x0 + 240, -80), (x0 + 320, -80),
+                  (x0 + 320, -30), net=minus_net)
+        self.wire((x0 + 320, -80), (x0 + 380, -80), net=minus_net)
+        self.label(x0 + 380, -80, minus_net, right=True)
+        self.wire((x0, 30), (x0, 130), (x0 + 320, 130), (x0 + 320, 30), net=ground)
+        self.wire((x0 + 320, 130), (x0 + 380, 130), net=ground)
+        self.label(x0 + 380, 130, ground, right=True)
+
+
 def main():
+    sheet = Sheet()
+    units = units_by_role()
+    x = 0
+    for role, half, title in GROUPS:
+        names = units[(role, half)]
+        top, bottom = nets(role, half)
+        count = "%d unit%s" % (len(names), "s" if len(names) > 1 else "")
+        x = sheet.array(x, names, top, bottom, "%s, %s" % (title, count)) + 400
+    sheet.loads(x + 60)
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
            "T {typed out by cells/lna_caps.py} -300 -500 0 0 0.3 0.3 {}",
            "T {unit 5.7 um square, 49.6 fF; cin %d units, cf %d unit per side} -300 -470 0 0 0.2 0.2 {}"
            % (CIN_UNITS, CF_UNITS)]
-    label = 0
-    roles = layout()
-    for index, ((row, col), (role, half)) in enumerate(sorted(roles.items())):
-        x, y = col * PITCH, row * PITCH
-        top, bottom = nets(role, half)
-        out.append("C {%s} %d %d 0 0 {name=C%d model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
-                   % (SYMBOL, x, y, index + 1, UNIT, UNIT))
-        for dy, net in ((-30, top), (30, bottom)):
-            label += 1
-            out.append("C {lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}" % (x, y + dy, label, net))
-    for index, (name, side, top, bottom) in enumerate(LOADS):
-        x, y = -200, 200 * index
-        out.append("C {%s} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
-                   % (SYMBOL, x, y, name, side, side))
-        for dy, net in ((-30, top), (30, bottom)):
-            label += 1
-            out.append("C {lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}" % (x, y + dy, label, net))
+    out += sheet.texts + sheet.wires + sheet.parts
     for index, (net, kind) in enumerate(PORTS):
         out.append("C {%s.sym} -300 %d 0 0 {name=p%d lab=%s}" % (kind, -400 + 20 * index, index + 1, net))
     sys.stdout.write("\n".join(out) + "\n")
