@@ -11,8 +11,11 @@ vinn sn 0 dc 0
 xlna vdd 0 inp inn oap oan outp outn cm ib_lna settle biasp biasn lna
 
 * probes, voltage in series and current into the load side
-vpp outp oap dc 0 ac 1
-vpn outn oan dc 0 ac -1
+* the series voltage is a current source across 1 ohm, because zero-volt sources there stall the operating point
+rpp outp oap 1
+rpn outn oan 1
+ivp oap outp dc 0 ac 1
+ivn oan outn dc 0 ac -1
 ipp 0 outp dc 0 ac 0
 ipn 0 outn dc 0 ac 0
 
@@ -20,7 +23,7 @@ ipn 0 outn dc 0 ac 0
 rload outp outn 50meg
 
 .control
-save v(outp) v(outn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) v(vdd) i(vpp) i(vpn)
+save v(outp) v(outn) v(oap) v(oan) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) v(vdd)
 op
 set vdd_value = "$&v(vdd)"
 let xguard = 1000*max(abs(v(xlna.xp)-v(xlna.lsn)), abs(v(xlna.xn)-v(xlna.lsp)))
@@ -29,17 +32,18 @@ if xguard < 5
   let guard_ok = 1
 end
 
+* probe currents from the load side into the ota side, less the injected source
 * differential loop
 ac dec 20 10 100meg
 let vd = (v(outp)-v(outn))/2
-let id = (i(vpp)-i(vpn))/2
-alter @vpp[acmag]=0
-alter @vpn[acmag]=0
+let id = ((v(outp)-v(oap)-1)-(v(outn)-v(oan)+1))/2
+alter @ivp[acmag]=0
+alter @ivn[acmag]=0
 alter @ipp[acmag]=1
 alter @ipn[acmag]=-1
 ac dec 20 10 100meg
 let vd = (v(outp)-v(outn))/2
-let id = (i(vpp)-i(vpn))/2
+let id = ((v(outp)-v(oap))-(v(outn)-v(oan)))/2
 let t = -1/(1-1/(2*(ac1.id*vd-ac1.vd*id)+ac1.vd+id))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
@@ -54,18 +58,18 @@ echo "lna_pm_deg = $&pm"
 * common-mode loop, cmfb included
 alter @ipp[acmag]=0
 alter @ipn[acmag]=0
-alter @vpp[acmag]=1
-alter @vpn[acmag]=1
+alter @ivp[acmag]=1
+alter @ivn[acmag]=1
 ac dec 20 10 100meg
 let vc = (v(outp)+v(outn))/2
-let ic = (i(vpp)+i(vpn))/2
-alter @vpp[acmag]=0
-alter @vpn[acmag]=0
+let ic = ((v(outp)-v(oap)-1)+(v(outn)-v(oan)-1))/2
+alter @ivp[acmag]=0
+alter @ivn[acmag]=0
 alter @ipp[acmag]=1
 alter @ipn[acmag]=1
 ac dec 20 10 100meg
 let vc = (v(outp)+v(outn))/2
-let ic = (i(vpp)+i(vpn))/2
+let ic = ((v(outp)-v(oap))+(v(outn)-v(oan)))/2
 let t = -1/(1-1/(2*(ac3.ic*vc-ac3.vc*ic)+ac3.vc+ic))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
@@ -80,18 +84,18 @@ alter vsettle dc=$vdd_value
 op
 alter @ipp[acmag]=0
 alter @ipn[acmag]=0
-alter @vpp[acmag]=1
-alter @vpn[acmag]=-1
+alter @ivp[acmag]=1
+alter @ivn[acmag]=-1
 ac dec 20 10 100meg
 let vd = (v(outp)-v(outn))/2
-let id = (i(vpp)-i(vpn))/2
-alter @vpp[acmag]=0
-alter @vpn[acmag]=0
+let id = ((v(outp)-v(oap)-1)-(v(outn)-v(oan)+1))/2
+alter @ivp[acmag]=0
+alter @ivn[acmag]=0
 alter @ipp[acmag]=1
 alter @ipn[acmag]=-1
 ac dec 20 10 100meg
 let vd = (v(outp)-v(outn))/2
-let id = (i(vpp)-i(vpn))/2
+let id = ((v(outp)-v(oap))-(v(outn)-v(oan)))/2
 let t = -1/(1-1/(2*(ac5.id*vd-ac5.vd*id)+ac5.vd+id))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)

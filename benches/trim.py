@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 import numpy as np
@@ -42,23 +43,60 @@ def nearest_code(corners, target=TARGET_HZ):
     return min(sorted(corners), key=lambda code: (abs(np.log(corners[code] / target)), code))
 
 
-def sweep_deck(codes):
+# the corner follows 12 + code, so the search starts at the untrimmed code and steps
+# from the predicted code until two measured neighbours bracket the target
+OFFSET = 12
+
+
+def predicted_code(corner, code=UNTRIMMED, target=TARGET_HZ):
+    if not corner > 0:
+        raise ValueError(f"corner {corner} Hz at code {code} is not a frequency")
+    guess = round((OFFSET + code) * target / corner - OFFSET)
+    return min(max(guess, CODES[0]), CODES[-1])
+
+
+def next_codes(corners, target=TARGET_HZ):
+    below = [code for code in corners if corners[code] <= target]
+    above = [code for code in corners if corners[code] > target]
+    if below and above and max(below) + 1 in above:
+        return []
+    if not above:
+        step = max(corners) + 1
+    elif not below:
+        step = min(corners) - 1
+    else:
+        return [code for code in range(max(below) + 1, min(above)) if code not in corners][:1]
+    return [step] if step in CODES else []
+
+
+# plain newton stalls for up to 100000 iterations at fast and 20 C where gmin stepping
+# converges in seconds, so the trim decks hand over to gmin stepping early
+EARLY_STEPPING = ".option itl1=500"
+
+
+# one run a code, because an operating point after altering the code bits can stall where a fresh one converges
+def search_deck(code):
     lines = ["trim search", lna_deck.header(temp=37, vdd=1.2), lna_deck.netlist(),
-             lna_deck.circuit(0, vdd="1.2", code_nodes=False)]
-    lines.append(".control")
-    lines.append("save v(outp) v(outn)")
-    for code in codes:
-        for bit in range(4):
-            lines.append(f"alter vt{bit} dc={1.2 if code >> bit & 1 else 0}")
-        lines.append("ac dec 40 10 100k")
-        lines.append("let mag = abs(v(outp)-v(outn))")
-        lines.append(f"wrdata code{code}.txt mag")
-    lines += [".endc", ".end"]
+             lna_deck.circuit(code, vdd="1.2", code_nodes=False), EARLY_STEPPING]
+    lines += [".control", "save all", "op", f"wrnodev code{code}.ns", "save v(outp) v(outn)", "ac dec 40 10 100k",
+              "let mag = abs(v(outp)-v(outn))", f"wrdata code{code}.txt mag", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def check_deck(code, temp, vdd):
-    lines = ["trim check", lna_deck.header(temp=temp, vdd=vdd), lna_deck.netlist(), lna_deck.circuit(code, code_nodes=False)]
+# the check starts from the search's solution at the chosen code, which the cold fast corner needs
+def start_nodesets(path):
+    try:
+        cards = [line for line in open(path).read().splitlines() if line.startswith(".ic ")]
+    except OSError as error:
+        raise ValueError(f"{path}: unreadable ({error})")
+    if not cards or not all(re.fullmatch(r"\.ic v\([^)]+\) = \S+", card) for card in cards):
+        raise ValueError(f"{path}: no node levels or a garbled line")
+    return "\n".join(".nodeset" + card[3:] for card in cards)
+
+
+def check_deck(code, temp, vdd, start=""):
+    lines = ["trim check", lna_deck.header(temp=temp, vdd=vdd), lna_deck.netlist(), lna_deck.circuit(code, code_nodes=False),
+             EARLY_STEPPING, start]
     lines += [".control", "save v(outp) v(outn)", "ac dec 40 10 100k", "let mag = abs(v(outp)-v(outn))",
               "wrdata check.txt mag", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -67,17 +105,27 @@ def check_deck(code, temp, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        lna_deck.run("search", sweep_deck(CODES))
-        corners = {code: low_corner(*read_response(os.path.join(folder, f"code{code}.txt"))) for code in CODES}
+        corners = {}
+        codes = [UNTRIMMED]
+        while codes:
+            for each in codes:
+                lna_deck.run(f"search{each}", search_deck(each))
+                corners[each] = low_corner(*read_response(os.path.join(folder, f"code{each}.txt")))
+            if len(corners) == 1:
+                guess = predicted_code(corners[UNTRIMMED])
+                codes = sorted({guess, max(guess - 1, CODES[0]), min(guess + 1, CODES[-1])} - set(corners))
+            else:
+                codes = next_codes(corners)
         code = nearest_code(corners)
         temp = os.environ.get("SIGNOFF_TEMP", "37")
         vdd = os.environ.get("SIGNOFF_VDD", "1.2")
-        lna_deck.run("check", check_deck(code, temp, vdd))
+        start = start_nodesets(os.path.join(folder, f"code{code}.ns"))
+        lna_deck.run("check", check_deck(code, temp, vdd, start))
         f_low = low_corner(*read_response(os.path.join(folder, "check.txt")))
     except (ValueError, lna_deck.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for each in CODES:
+    for each in sorted(corners):
         print(f"# code {each}: {corners[each]:.1f} Hz at 37 C and 1.2 V")
     print(f"untrimmed_hz = {corners[UNTRIMMED]:.1f}")
     print(f"untrimmed_error_pct = {100 * (corners[UNTRIMMED] / TARGET_HZ - 1):.1f}")

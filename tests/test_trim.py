@@ -71,3 +71,51 @@ def test_written_response_reads_back(tmp_path):
     freq = np.logspace(1, 5, 161)
     np.savetxt(tmp_path / "code8.txt", np.column_stack([freq, high_pass(freq, 200.0)]))
     assert trim.low_corner(*trim.read_response(tmp_path / "code8.txt")) == pytest.approx(200.0, rel=0.01)
+
+
+def test_prediction_follows_twelve_plus_code():
+    # 160 Hz at code 8 asks for 20 * 200 / 160 = 25 units, code 13; 250 Hz asks for 16 units, code 4
+    assert trim.predicted_code(160.0) == 13
+    assert trim.predicted_code(250.0) == 4
+
+
+def test_prediction_stays_in_range():
+    assert trim.predicted_code(20.0) == 15
+    assert trim.predicted_code(2000.0) == 0
+    with pytest.raises(ValueError):
+        trim.predicted_code(-200.0)
+
+
+def test_search_stops_when_neighbours_bracket_the_target():
+    assert trim.next_codes({8: 180.0, 9: 190.0, 10: 201.0}) == []
+    assert trim.next_codes({10: 201.0, 9: 190.0, 8: 180.0}) == []
+
+
+def test_search_steps_towards_the_target():
+    assert trim.next_codes({8: 150.0, 9: 160.0, 10: 170.0}) == [11]
+    assert trim.next_codes({8: 250.0, 9: 260.0, 10: 270.0}) == [7]
+    assert trim.next_codes({6: 190.0, 8: 210.0}) == [7]
+
+
+def test_search_ends_at_the_ends_of_the_range():
+    assert trim.next_codes({14: 150.0, 15: 160.0}) == []
+    assert trim.next_codes({0: 250.0, 1: 260.0}) == []
+
+
+def test_start_nodesets_read_back_the_search_solution(tmp_path):
+    path = tmp_path / "code3.ns"
+    path.write_text("* Intermediate Transient Solution\n.ic v(outp) = 0.601\n.ic v(xlna.xp) = 0.412\n")
+    text = trim.start_nodesets(path)
+    assert text.splitlines() == [".nodeset v(outp) = 0.601", ".nodeset v(xlna.xp) = 0.412"]
+
+
+def test_garbled_or_missing_start_fails(tmp_path):
+    path = tmp_path / "code3.ns"
+    path.write_text(".ic v(outp) = 0.601\n.ic v(xlna.xp) 0.412\n")
+    with pytest.raises(ValueError):
+        trim.start_nodesets(path)
+    path.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        trim.start_nodesets(path)
+    with pytest.raises(ValueError):
+        trim.start_nodesets(tmp_path / "code4.ns")
