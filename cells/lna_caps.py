@@ -7,7 +7,11 @@ CF_UNITS = 1
 PITCH = 80
 SYMBOL = "sg13g2_pr/cap_cmim.sym"
 # output loads, which set the upper edge and the cmfb margin
-LOADS = (("CLP", "100u", "OUTP", "VSS"), ("CLN", "100u", "OUTN", "VSS"), ("CLD", "73u", "OUTP", "OUTN"))
+# one mim may cover 5625 um2 at most, so each 15 pF load is two 70.695 um squares with the
+# capacitance, edge included, of one 100 um square
+LOADS = (("CLP1", "70.695u", "OUTP", "VSS"), ("CLP2", "70.695u", "OUTP", "VSS"),
+         ("CLN1", "70.695u", "OUTN", "VSS"), ("CLN2", "70.695u", "OUTN", "VSS"),
+         ("CLD", "73u", "OUTP", "OUTN"))
 PORTS = (("INP", "ipin"), ("INN", "ipin"), ("XP", "iopin"), ("XN", "iopin"),
          ("OUTP", "iopin"), ("OUTN", "iopin"), ("VSS", "iopin"))
 
