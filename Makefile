@@ -4,8 +4,8 @@ BUILD := build
 cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim clean
-all: netlists cosim
+.PHONY: all netlists cosim layout clean
+all: netlists cosim layout
 
 # netlists of the leaf cells
 netlists: $(netlists)
@@ -18,6 +18,18 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(BUILD)/xschem) $<
 	@test -s $@
+
+# layouts of the drawn leaf cells, from the kit's pcells
+PYTHON_EXE ?= python3
+layouts := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(filter-out layout/kit.py layout/plot.py,$(wildcard layout/*.py)))
+
+layout: $(layouts)
+
+$(BUILD)/gds/lna_caps.gds: cells/lna_caps.py
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p $(BUILD)/gds $(BUILD)/pycache
+	PYTHONPYCACHEPREFIX=$(abspath $(BUILD)/pycache) $(PYTHON_EXE) $< $@
 
 # decimator for ngspice's d_cosim, run through ivlng
 cosim: $(BUILD)/cosim/decimator.vvp
