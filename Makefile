@@ -31,6 +31,13 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(BUILD)/gds $(BUILD)/pycache
 	PYTHONPYCACHEPREFIX=$(abspath $(BUILD)/pycache) $(PYTHON_EXE) $< $@
 
+# pictures of the drawn leaves, committed with the notes
+.PHONY: plots
+plots: doc/layout_lna_caps.png doc/layout_settle_switch.png
+
+doc/layout_%.png: $(BUILD)/gds/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 600
+
 # decimator for ngspice's d_cosim, run through ivlng
 cosim: $(BUILD)/cosim/decimator.vvp
 

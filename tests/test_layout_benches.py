@@ -1,0 +1,38 @@
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+
+
+def run(deck, standin, tmp_path):
+    # the stand-in cell goes where signoff puts the extracted one
+    text = (ROOT / "benches" / deck).read_text()
+    cell = (CASES / standin).read_text() if standin else ""
+    path = tmp_path / deck
+    path.write_text(text.replace("\n.end\n", "\n" + cell + ".end\n"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def test_ratio_counts_the_crossed_coupling_against_the_feedback(tmp_path):
+    _, figures = run("caps_ratio.sp", "lna_caps_standin.sp", tmp_path)
+    assert figures["ratio"] == pytest.approx([130, 130], rel=1e-3)
+
+
+def test_leakage_is_the_current_out_of_a(tmp_path):
+    _, figures = run("settle_leak.sp", "settle_switch_standin.sp", tmp_path)
+    assert figures["leak_a_pa"] == pytest.approx([0.2], rel=1e-3)
+    assert figures["leak_b_pa"] == pytest.approx([-0.1], rel=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["caps_ratio.sp", "settle_leak.sp"])
+def test_missing_cell_gives_no_figure(deck, tmp_path):
+    result, figures = run(deck, None, tmp_path)
+    assert not figures
