@@ -32,7 +32,13 @@ def test_leakage_is_the_current_out_of_a(tmp_path):
     assert figures["leak_b_pa"] == pytest.approx([-0.1], rel=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["caps_ratio.sp", "settle_leak.sp"])
+def test_string_is_three_elements_of_the_stepped_resistance(tmp_path):
+    _, figures = run("pseudo_res_r.sp", "pseudo_res_standin.sp", tmp_path)
+    assert figures["r_gohm"] == pytest.approx([5], rel=1e-3)
+    assert figures["string_gohm"] == pytest.approx([15], rel=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["caps_ratio.sp", "settle_leak.sp", "pseudo_res_r.sp"])
 def test_missing_cell_gives_no_figure(deck, tmp_path):
     result, figures = run(deck, None, tmp_path)
     assert not figures
