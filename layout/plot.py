@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 # layer, colour, stipple (0 solid, 1 hollow, 5 sparse); lowest first
 LAYERS = (
-    ((1, 0), 0x2e9e3e, 0), ((14, 0), 0xd9a441, 5), ((5, 0), 0xd0302a, 0), ((6, 0), 0x202020, 0),
+    ((31, 0), 0xbcd8ef, 0), ((1, 0), 0x2e9e3e, 0), ((14, 0), 0xd9a441, 5), ((5, 0), 0xd0302a, 0), ((6, 0), 0x202020, 0),
     ((8, 0), 0x3b6fd6, 5), ((10, 0), 0xb04fc9, 5), ((30, 0), 0x2aa8a8, 5), ((50, 0), 0x8a9a2a, 5),
     ((67, 0), 0x9a9a9a, 0), ((36, 0), 0xe08a2a, 0), ((126, 0), 0x7a3fb8, 5), ((134, 0), 0xc8324b, 5),
 )
