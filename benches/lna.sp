@@ -62,7 +62,7 @@ let ota_ua = 1e6*(@n.xlna.xota.xm11.nsg13_lv_pmos[ids] + @n.xlna.xota.xm20.nsg13
 let follower_ua = 1e6*(@n.xlna.xls.xm1.nsg13_lv_nmos[ids] + @n.xlna.xls.xm2.nsg13_lv_nmos[ids])
 echo "ota_ua = $&ota_ua"
 echo "follower_ua = $&follower_ua"
-let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@n.xlna.xsp.xm1.nsg13_lv_nmos[igd]) + abs(@n.xlna.xsp.xm1.nsg13_lv_nmos[ijd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
+let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
 set leak_x_value = "$&leak_x"
 
 * the element half has the density of its replica, whose 100 fingers carry the chain current

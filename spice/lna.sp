@@ -13,16 +13,14 @@ xrn2 MN1 MN2 VDD VSS PR_BIASP PR_BIASN pseudo_res
 xrn3 MN2 LSP VDD VSS PR_BIASP PR_BIASN pseudo_res
 
 * settle switches across the same pairs; xp to lsp would close a positive loop
-xsp XP LSN SETTLE VSS settle_switch
-xsn XN LSP SETTLE VSS settle_switch
+* each x side goes through a 0 V source, whose current is the switch's leakage into x,
+* because an extracted switch renames its device
+vsp XP SXP 0
+vsn XN SXN 0
+xsp SXP LSN SETTLE VSS settle_switch
+xsn SXN LSP SETTLE VSS settle_switch
 
-* estimated wire loads
-cwxp XP VSS 5f
-cwxn XN VSS 5f
-cwxop XP OUTN 0.3f
-cwxon XN OUTP 0.3f
-cwop OUTP VSS 10f
-cwon OUTN VSS 10f
+* estimated wire loads of the leaves not drawn yet; lna_caps carries those of x and the outputs
 cwlsp LSP VSS 5f
 cwlsn LSN VSS 5f
 cwmp1 MP1 VSS 1f
