@@ -1,0 +1,227 @@
+Layout notes
+============
+
+Design
+------
+
+Three leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``
+and ``pseudo_res``. Each is a short KLayout script in ``layout/`` that
+places the kit's PCells (library SG13_dev) and draws the straps by
+coordinates. ``make layout`` writes ``build/gds/CELL.gds``. The channel
+simulates ``lna_caps`` and ``settle_switch`` from the netlists that Magic
+extracts from these files (capacitance only). ``pseudo_res`` has its own
+configuration, but the channel still simulates its schematic (see Open
+items).
+
+lna_caps
+~~~~~~~~
+
+The array is 18 by 18 cap_cmim units of 5.7 um at a pitch of 9 um. The
+roles of the sites come from ``layout()`` in ``cells/lna_caps.py``, the
+script that also types out the schematic, so the two cannot drift apart.
+The inner 16 by 16 sites form a checkerboard of the two halves. Both
+feedback units sit at the centre (row 7, columns 7 and 8), the 107 input
+units of each half fill the checkerboard from the first row on, and the
+40 sites left over in the last three rows and the ring around the array
+are dummies with both plates on VSS.
+
+The top plates (XP, XN) are wired on TopMetal2 only. A TopMetal2 line
+runs in each gap between two rows, and the gaps alternate between XP and
+XN, so that each unit reaches its own net through a short stub and a
+TopVia2 from the gap above or below. The XP lines end on a spine left of
+the array and the XN lines on a spine to the right. The dummy top plates
+are tied by TopMetal2 strips to a TopMetal1 VSS spine on each side.
+
+The bottom plates are wired on Metal4. Each row has an INP, an INN and a
+VSS line under it, and each unit drops to its own line through Via4. The
+lines end on Metal3 spines at the sides.
+
+The feedback bottom plates (OUTP, OUTN) go down to Metal2 through a via
+stack and leave the array upwards under a Metal3 strip on VSS, which is
+tied to every VSS line that crosses it. X is therefore four metal levels
+above the output wiring, with the bottom plates and the grounded Metal3
+strip between them.
+
+The output loads sit above the array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Top plate
+     - Bottom plate
+   * - CLP1, CLP2
+     - 70.695 um square
+     - OUTP
+     - VSS
+   * - CLN1, CLN2
+     - 70.695 um square
+     - OUTN
+     - VSS
+   * - CLD
+     - 73 um square
+     - OUTP
+     - OUTN
+
+The top plates are tied by TopMetal2 straps to an output trunk on each
+side. The CLD bottom plate is reached from the OUTN Metal2 line under it.
+One ptap1 at the foot of the left VSS spine ties the substrate to VSS.
+The cell is 237.6 um by 329.3 um.
+
+.. list-table:: Ports of lna_caps
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - XP, XN
+     - TopMetal2
+     - spines left and right of the array
+   * - INP, INN
+     - Metal3
+     - spines left and right of the array
+   * - OUTP, OUTN
+     - TopMetal2
+     - trunks right and left of the loads
+   * - VSS
+     - Metal3
+     - left spine, below the array
+
+.. figure:: ../layout_lna_caps.png
+
+   lna_caps as drawn (``make plots`` from ``build/gds/lna_caps.gds``).
+
+settle_switch
+~~~~~~~~~~~~~
+
+One sg13_lv_nmos of 0.5 um by 0.5 um with its gate contacted above the
+channel and a ptap1 beside it. A is the left diffusion, B the right one.
+
+.. list-table:: Ports of settle_switch
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - A, B, SETTLE, VSS
+     - Metal1
+
+.. figure:: ../layout_settle_switch.png
+
+   settle_switch as drawn (``make plots`` from
+   ``build/gds/settle_switch.gds``).
+
+pseudo_res
+~~~~~~~~~~
+
+The replica diode M5 is drawn as four rows of 25 fingers (0.3 um by 2 um),
+each row with its gates joined by a poly bar over the diffusion, G on a
+Metal1 rail above and T on a rail below. Four ntap1 under each T rail tie
+the well to T and keep every P+ region within LU.a's 20 um of a tie. The
+element (M1, M2) is one two-finger PCell whose middle diffusion is M, so
+A and B are the outer diffusions, and it sits above the replica in the same
+orientation. The level shift follows on the right: M6 in a well on VDD,
+M3 and M4 in a thick-oxide well on S, and the gate sink M7 with the
+substrate tie. G, T, M, S and VSS run on Metal2. Every port is labelled on
+Metal1. The cell is 62.4 um by 28.3 um.
+
+.. figure:: ../layout_pseudo_res.png
+
+   pseudo_res as drawn (``make plots`` from ``build/gds/pseudo_res.gds``).
+
+Results
+-------
+
+``signoff run signoff/lna_caps.toml``, ``signoff run
+signoff/settle_switch.toml`` and ``signoff run signoff/pseudo_res.toml``
+pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
+PASS). Their own rows run on the extracted netlists.
+
+.. list-table:: Rows of the drawn leaves (extracted)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - cin_cf_ratio, XP side
+     - 100 to 110
+     - 107.06
+     - 107.05
+     - 107.07
+   * - cin_cf_ratio, XN side
+     - 100 to 110
+     - 107.00
+     - 107.00
+     - 107.00
+   * - settle_leakage at 50 C, pA
+     - 0.1 or less
+     - 0.011
+     - 0.0034
+     - 0.047
+   * - string_resistance, GOhm
+     - 8 to 32
+     - 16.2
+     - 16.2
+     - 9.6
+
+The ratio deck drives the inputs and then the outputs differentially with
+X held at AC ground, so it counts the coupling from X to the wrong output
+against the feedback. Magic extracts 0.49 fF from XP to OUTN and 0.17 fF
+from XP to OUTP (XN alike). The first is the fringe of the feedback unit's
+top plate onto its own bottom plate, which every input unit also has
+(0.47 fF each), so it leaves the ratio at 107. The second comes from the
+neighbouring units and moves the ratio by 0.06 %.
+
+The string row is three elements in series, stepped by 2 mV around 0.35 V
+with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
+Its limits are the 100 to 400 Hz of the high-pass corner with one 49.6 fF
+feedback unit.
+
+.. list-table:: LNA with the extracted lna_caps and settle_switch
+   (``signoff sim signoff/channel.toml lna --corner typ``)
+   :header-rows: 1
+
+   * - Figure
+     - extracted
+     - schematic
+   * - lna.gain_db
+     - 40.31
+     - 40.34
+   * - lna.f_high_hz
+     - 7292
+     - 7810
+   * - feedback factor at 1 kHz
+     - 1/130
+     - 1/121
+   * - loop gain at 1 kHz
+     - 6.86
+     - 7.38
+
+Both columns are without the estimated wire loads of X and the outputs.
+The schematic column was made with ``--schematic``. The array adds about
+0.42 pF to each X, mostly as 163 fF between XP and XN (the top plates and
+TopMetal2 lines of the two halves lie side by side), which counts twice
+for a differential signal, and 77 fF to VSS. The feedback factor falls by
+7 %, and the upper edge and the loop gain with it. Both rows still hold.
+
+Design failures
+---------------
+
+A single 100 um square for CLP and CLN breaks the kit's largest MIM
+(MIM.g, 5625 um2). Each is split into two 70.695 um squares, whose area
+and edge give the 15.0 pF of the 100 um square within 0.01 %.
+
+The PCell's source and drain Metal1 of a 0.5 um switch covers 0.08 um2,
+under the 0.09 um2 of M1.d. Both are extended downwards by 0.4 um.
+
+Open items
+----------
+
+The lna bench reads the gate and junction current of the element half M1
+and the replica current of M5 by device name inside ``xrp1``. Extraction
+renumbers these devices, so ``pseudo_res`` gets no layout key in the channel
+until those figures are taken another way. The settle switch's share of the
+X leakage is read from the 0 V sources ``vsp`` and ``vsn`` in ``spice/lna.sp``
+for the same reason.
