@@ -29,9 +29,9 @@ The input units of the two halves share their centroid within 0.25 um
 (row 6.25, columns 7.34 and 7.36 in sites), so a linear gradient moves both
 input capacitances alike. The two feedback units sit side by side at
 row 7, 6.8 um above that centroid, because the spare sites collect in the
-last rows. Every unit of the checkerboard sees the same neighbours on its
-four sides, and the dummy ring gives the outer units the same surroundings
-as the inner ones.
+last rows. Every input unit has units or dummies on its four sides, and
+the dummy ring gives the outer units the same surroundings as the inner
+ones.
 
 The top plates (XP, XN) are wired on TopMetal2 only. A TopMetal2 line
 runs in each gap between two rows, and the gaps alternate between XP and
