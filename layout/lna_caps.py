@@ -112,7 +112,7 @@ for row in ROWS:
         drawing.rect("Metal4", x1, y - 0.25, x2, y + 0.25)
         for x in xs:
             drawing.stack("Metal4", "Metal5", x, y)
-        for x in (IN_SPINE.get(net), ) if net != "VSS" else VSS_M3:
+        for x in VSS_M3 if net == "VSS" else (IN_SPINE[net],):
             drawing.stack("Metal3", "Metal4", x, y)
 
 for net, x in IN_SPINE.items():
@@ -132,18 +132,16 @@ for (row, col), (top, bottom) in units.items():
 
 # output loads above the array, each under the 5625 um2 limit of one mim
 loads = {name: (float(side.rstrip("u")), top, bottom) for name, side, top, bottom in lna_caps.LOADS}
-cld = loads.pop("CLD")
 middle = (outputs["OUTN"][0] + outputs["OUTP"][0]) / 2
 base = TOP + 15.3
-place = {"CLD": (middle - cld[0] / 2, base)}
-left = [name for name in loads if loads[name][1] == "OUTN"]
-right = [name for name in loads if loads[name][1] == "OUTP"]
-for index, name in enumerate(left):
-    side = loads[name][0]
-    place[name] = (middle - cld[0] / 2 - 3.6 - side, base + index * (cld[0] + 4))
-for index, name in enumerate(right):
-    place[name] = (middle + cld[0] / 2 + 3.6, base + index * (cld[0] + 4))
-loads["CLD"] = cld
+half = loads["CLD"][0] / 2
+step = 2 * half + 4
+place = {"CLD": (middle - half, base)}
+grounded = [name for name in loads if loads[name][2] == "VSS"]
+for index, name in enumerate(name for name in grounded if loads[name][1] == "OUTN"):
+    place[name] = (middle - half - 3.6 - loads[name][0], base + index * step)
+for index, name in enumerate(name for name in grounded if loads[name][1] == "OUTP"):
+    place[name] = (middle + half + 3.6, base + index * step)
 for name, (x, y) in place.items():
     side = "%gu" % loads[name][0]
     drawing.device("cmim", {"w": side, "l": side}, x, y)
