@@ -182,6 +182,9 @@ top plate onto its own bottom plate, which every input unit also has
 (0.47 fF each), so it leaves the ratio at 107. The second comes from the
 neighbouring units and moves the ratio by 0.06 %.
 
+The leakage deck holds A at 0.35 V and B at 0.34 V with SETTLE at VSS and
+reads the current out of A, at 50 C at every corner.
+
 The string row is three elements in series, stepped by 2 mV around 0.35 V
 with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
 Its limits are the 100 to 400 Hz of the high-pass corner with one 49.6 fF
