@@ -9,7 +9,11 @@ ROW_PITCH = 140
 ROW_UNITS = 12
 SYMBOL = "sg13g2_pr/cap_cmim.sym"
 # output loads, which set the upper edge and the cmfb margin
-LOADS = (("CLP", "100u", "OUTP", "VSS"), ("CLN", "100u", "OUTN", "VSS"), ("CLD", "73u", "OUTP", "OUTN"))
+# one mim may cover 5625 um2 at most, so each 15 pF load is two 70.695 um squares with the
+# capacitance, edge included, of one 100 um square
+LOADS = (("CLP1", "70.695u", "OUTP", "VSS"), ("CLP2", "70.695u", "OUTP", "VSS"),
+         ("CLN1", "70.695u", "OUTN", "VSS"), ("CLN2", "70.695u", "OUTN", "VSS"),
+         ("CLD", "73u", "OUTP", "OUTN"))
 GROUPS = (("CIN", "P", "cin p"), ("CIN", "N", "cin n"), ("CF", "P", "cf p"), ("CF", "N", "cf n"),
           ("DUMMY", None, "dummies"))
 PORTS = (("INP", "ipin"), ("INN", "ipin"), ("XP", "iopin"), ("XN", "iopin"),
@@ -114,22 +118,25 @@ class Sheet:
         return right + 40
 
     def loads(self, x0):
-        # CLD across the outputs between CLP and CLN
-        (plus, plus_side, plus_net, ground), (minus, minus_side, minus_net, _), (across, across_side, *_) = LOADS
+        # CLD across the outputs between the halves of CLP and CLN
+        (plus1, plus_side, plus_net, ground), (plus2, *_), (minus1, minus_side, minus_net, _), (minus2, *_), \
+            (across, across_side, *_) = LOADS
         self.texts.append("T {output loads, which set the upper edge\nand the cmfb margin} %d %d 0 0 0.3 0.3 {}"
                           % (x0 - 60, -150))
-        self.cap(x0, 0, plus, plus_side)
-        self.cap(x0 + 160, 0, across, across_side)
-        self.cap(x0 + 320, 0, minus, minus_side)
-        self.wire((x0 - 60, -30), (x0, -30), (x0 + 160, -30), net=plus_net)
+        for offset, name, side in ((0, plus1, plus_side), (160, plus2, plus_side), (320, across, across_side),
+                                   (480, minus1, minus_side), (640, minus2, minus_side)):
+            self.cap(x0 + offset, 0, name, side)
+        self.wire((x0 - 60, -30), (x0, -30), (x0 + 160, -30), (x0 + 320, -30), net=plus_net)
         self.label(x0 - 60, -30, plus_net, right=False)
-        self.wire((x0 + 160, 30), (x0 + 160, 80), (x0 + 240, 80), (x0 + 240, -80), (x0 + 320, -80),
-                  (x0 + 320, -30), net=minus_net)
-        self.wire((x0 + 320, -80), (x0 + 380, -80), net=minus_net)
-        self.label(x0 + 380, -80, minus_net, right=True)
-        self.wire((x0, 30), (x0, 130), (x0 + 320, 130), (x0 + 320, 30), net=ground)
-        self.wire((x0 + 320, 130), (x0 + 380, 130), net=ground)
-        self.label(x0 + 380, 130, ground, right=True)
+        self.wire((x0 + 320, 30), (x0 + 320, 80), (x0 + 400, 80), (x0 + 400, -80), (x0 + 480, -80),
+                  (x0 + 640, -80), (x0 + 700, -80), net=minus_net)
+        self.wire((x0 + 480, -80), (x0 + 480, -30), net=minus_net)
+        self.wire((x0 + 640, -80), (x0 + 640, -30), net=minus_net)
+        self.label(x0 + 700, -80, minus_net, right=True)
+        self.wire((x0, 30), (x0, 130), (x0 + 160, 130), (x0 + 480, 130), (x0 + 640, 130), (x0 + 700, 130), net=ground)
+        for offset in (160, 480, 640):
+            self.wire((x0 + offset, 30), (x0 + offset, 130), net=ground)
+        self.label(x0 + 700, 130, ground, right=True)
 
 
 def main():
