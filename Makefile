@@ -20,7 +20,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 # layouts of the drawn leaf cells, from the kit's pcells
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 layouts := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(filter-out layout/kit.py layout/plot.py,$(wildcard layout/*.py)))
 
 layout: $(layouts)
@@ -62,9 +62,8 @@ $(VENV)/.done:
 test: venv all
 	python -m pytest -q tests
 
-# the project's own rules on every drawn leaf, which the layout lists in DRAWN
-DRAWN :=
-PYTHON_EXE ?= /opt/eda/bin/python
+# the project's own rules on every drawn leaf
+DRAWN := $(notdir $(basename $(layouts)))
 
 .PHONY: rules
 rules:
