@@ -26,6 +26,11 @@ def test_ratio_counts_the_crossed_coupling_against_the_feedback(tmp_path):
     assert figures["ratio"] == pytest.approx([130, 130], rel=1e-3)
 
 
+def test_feedback_to_the_wrong_output_reads_negative(tmp_path):
+    _, figures = run("caps_ratio.sp", "lna_caps_crossed_standin.sp", tmp_path)
+    assert figures["ratio"] == pytest.approx([-104, -104], rel=1e-3)
+
+
 def test_leakage_is_the_current_out_of_a(tmp_path):
     _, figures = run("settle_leak.sp", "settle_switch_standin.sp", tmp_path)
     assert figures["leak_a_pa"] == pytest.approx([0.2], rel=1e-3)
