@@ -4,7 +4,7 @@ Start-up of the whole channel from a discharged state at codes 0 and 15, decimat
 .include $ROOT/spice/modulator.sp
 .include $ROOT/spice/channel.sp
 
-.param ramp=10u release=10.5u en_fall=155u trim_step=158u en_rise=165u
+.param ramp=10u release=10.5u en_fall=225u trim_step=228u en_rise=235u
 
 * supply ramp, references, VCM and bias
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -62,7 +62,7 @@ option method=trap xmu=0.45 reltol=1e-3 xtrtol=7
 
 * the step is capped at 20 ns, because longer steps across the comparator's slow decisions
 * during the supply ramp end in 'timestep too small'
-tran 312.5n 310u 0 20n uic
+tran 312.5n 380u 0 20n uic
 write startup.raw
 
 * one sample a clock period, at the rising clock edge, so switching ripple is left out

@@ -163,16 +163,29 @@ converges in 1 to 3 s at typ, slow and fast. The file must be made again
 ``tests/patches/nodeset_x_zero.patch`` with it. The X guard then fails any
 deck whose operating point is not the intended one.
 
-Stability deck without an operating point (open). The stability deck
-(benches/stability_lna.sp) puts its loop-breaking probes between the OTA
-outputs and the rest of the LNA. In this revision its operating point at
-typical fails gmin and source stepping and falls back to ngspice's transient
-operating point, which leaves X 585 mV from its follower, so the X guard
-fails the deck; at slow it does not converge at all. Leaving out the
-nodeset, leaving out its bias and element nodes, and allowing 100000 Newton
-iterations (as the lna deck does) all gave the same fallback (stability
-deck at typical, schematic, run by hand). The cause is not found yet; the
-four stability rows stay in signoff/pending with the fast figures.
+The stability deck (benches/stability_lna.sp) opens the loop between the OTA
+outputs and the rest of the LNA. Its series voltage probes were first 0 V
+sources, and with them the operating point stalled at typical, slow and
+fast alike, even from the exact solution of the same circuit without the
+probes (14 s at typical, over 2 minutes at fast), while the circuit without
+them converged in 0.1 s. Each series voltage is therefore injected as a
+current source across a 1 ohm resistor, and the probe current is read from
+the voltage across that resistor less the injected voltage. The operating
+point then converges in under a second at every corner, and the margins
+equal those of the two-pass start within 0.01 degree at typical (90.80,
+87.09 and 50.06 degrees, stability bench at typical, schematic).
+
+The trim bench first searched all 16 codes in one ngspice run by altering
+the code sources between .ac analyses. After such an alteration the
+operating point could stall where a fresh run at the same code converged in
+a second, and the search ran out of time at slow. The search now measures
+the untrimmed code, predicts the code from the 12 + code law, and steps from
+there in fresh runs until two neighbouring codes bracket 200 Hz. At fast,
+20 C and 1.08 V plain Newton ran its 100000 iterations (45 s) before gmin
+stepping converged in 2.5 s, so the trim decks limit Newton to 500
+iterations, and the check at each supply and temperature starts from the
+search's solution at the chosen code. Each corner's four points now take
+15 s of wall time.
 
 Results
 -------
@@ -312,7 +325,7 @@ Conflicting nodesets
    The stability deck first set its probe nodes to 0.6 V while the nodeset
    file held OUTP at 0.596 V across the probe's 0 V source. The operating
    point then did not converge within 4 minutes. The probe nodes have no
-   nodeset now.
+   nodeset now, and the 0 V sources are gone (Operating point, above).
 
 Transient cost of the lna bench
    Saving device parameters for the margin check made ngspice evaluate them
