@@ -59,3 +59,60 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+
+class Fingers:
+    """One multi-finger PCell with its stripes strapped to rails and its gates joined by a poly bar.
+
+    Even stripes go down to the bottom rail and odd stripes up to the top rail, both on Metal1.
+    The gate contact sits at one end of the bar, outside the diffusion.
+    """
+
+    def __init__(self, drawing, kind, width, length, count, x, y, contact="left", diode=False):
+        self.drawing = drawing
+        self.pitch = length + 0.38
+        self.x, self.y, self.width, self.length, self.count = x, y, width, length, count
+        self.top = y + width
+        drawing.device(kind, {"w": "%gu" % round(width * count, 3), "l": "%gu" % length, "ng": str(count)}, x, y)
+
+        # rails
+        self.bottom_y = y - 0.7
+        self.top_y = self.top + 1.1
+        bottoms = [self.stripe(index) for index in range(0, count + 1, 2)]
+        tops = [self.stripe(index) for index in range(1, count + 1, 2)]
+        for stripe in bottoms:
+            drawing.rect("Metal1", stripe - 0.08, y - 0.9, stripe + 0.08, y)
+        for stripe in tops:
+            drawing.rect("Metal1", stripe - 0.08, self.top, stripe + 0.08, self.top + 1.3)
+        drawing.rect("Metal1", bottoms[0] - 0.2, y - 0.9, bottoms[-1] + 0.2, y - 0.5)
+        self.top_left, self.top_right = tops[0] - 0.2, tops[-1] + 0.2
+
+        # gate bar and its contact
+        gates_right = x + 0.34 + (count - 1) * self.pitch + length
+        self.gate_x = x - 0.5 if contact == "left" else self.stripe(count) + 0.65
+        gate_y = self.top + 0.45
+        drawing.rect("GatPoly", min(self.gate_x - 0.25, x + 0.34), self.top + 0.1,
+                     max(self.gate_x + 0.25, gates_right), self.top + 0.7)
+        drawing.rect("Cont", self.gate_x - 0.08, gate_y - 0.08, self.gate_x + 0.08, gate_y + 0.08)
+        drawing.rect("Metal1", self.gate_x - 0.21, gate_y - 0.21, self.gate_x + 0.21, gate_y + 0.21)
+        self.gate = (self.gate_x, gate_y)
+        if diode:
+            self.top_left = min(self.top_left, self.gate_x - 0.21)
+            self.top_right = max(self.top_right, self.gate_x + 0.21)
+            drawing.rect("Metal1", self.gate_x - 0.21, gate_y, self.gate_x + 0.21, self.top + 1.3)
+        drawing.rect("Metal1", self.top_left, self.top + 0.9, self.top_right, self.top + 1.3)
+        self.bottom_left, self.bottom_right = bottoms[0] - 0.2, bottoms[-1] + 0.2
+
+    def stripe(self, index):
+        return self.x + 0.15 + index * self.pitch
+
+    @property
+    def right(self):
+        return self.stripe(self.count) + 0.15
+
+
+def wire(drawing, layer, points, width=0.3):
+    # one rectangle a segment, square ends
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
