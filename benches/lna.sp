@@ -9,7 +9,11 @@ vinp sp 0 dc 0.05 ac 0.5 sin(0.05 {amp/2} {freq})
 vinn sn 0 dc 0 ac -0.5 sin(0 {-amp/2} {freq})
 
 * lna driving integrator 1's input switches
-xlna vdd 0 inp inn outp outn outp outn cm ib_lna settle biasp biasn lna
+xlna vdd 0 inp inn otap otan outp outn cm ib_lna settle biasp biasn lna
+
+* the ota output currents, from which the .ac runs solve the pair's transconductance
+vop otap outp 0
+von otan outn 0
 xs1p outp ap p1 p1b vdd 0 tgate
 xs2p ap acm p2 p2b vdd 0 tgate
 xcsp ap cm cap_cmim w=2.85u l=2.85u m=1
@@ -42,7 +46,7 @@ rp2b p2bs p2b 100
 .nodeset v(ap)=0.6 v(an)=0.6 v(acm)=0.6
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn)
+save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) vop#branch von#branch
 op
 echo "outp_v = $&v(outp)"
 echo "outn_v = $&v(outn)"
@@ -56,13 +60,11 @@ else
   echo "error: XP is more than 5 mV from LSN or XN from LSP at the operating point"
   quit
 end
-let gm_us = 1e6*@n.xlna.xota.xm12.nsg13_hv_pmos[gm]
-echo "gm_pair_us = $&gm_us"
-let ota_ua = 1e6*(@n.xlna.xota.xm11.nsg13_lv_pmos[ids] + @n.xlna.xota.xm20.nsg13_lv_pmos[ids] + @n.xlna.xota.xm21.nsg13_lv_pmos[ids] + @n.xlna.xota.xm22.nsg13_lv_pmos[ids] + @n.xlna.xota.xm23.nsg13_lv_pmos[ids] + @n.xlna.xota.xm30.nsg13_lv_pmos[ids] + @n.xlna.xota.xm31.nsg13_lv_pmos[ids] + @n.xlna.xota.xm3.nsg13_lv_pmos[ids] + @n.xlna.xota.xm4.nsg13_lv_pmos[ids] + @n.xlna.xota.xm6.nsg13_lv_pmos[ids] + @n.xlna.xota.xm9.nsg13_lv_pmos[ids] + @n.xlna.xota.xm32.nsg13_lv_pmos[ids] + @n.xlna.xota.xm1.nsg13_hv_nmos[ids])
-let follower_ua = 1e6*(@n.xlna.xls.xm1.nsg13_lv_nmos[ids] + @n.xlna.xls.xm2.nsg13_lv_nmos[ids])
+let ota_ua = 1e6*(@v.xlna.vota[i] + @v.xlna.vib[i])
+let follower_ua = 1e6*@v.xlna.vls[i]
 echo "ota_ua = $&ota_ua"
 echo "follower_ua = $&follower_ua"
-let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
+let leak_x = abs(@v.xlna.vos[i]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
 set leak_x_value = "$&leak_x"
 
 * the element half has the density of its replica, whose 100 fingers carry the chain current
@@ -88,6 +90,11 @@ meas ac a10 find aota at=10
 set a1k_value = "$&a1k"
 set a10_value = "$&a10"
 
+* differential ota output current, x and output voltages at 10 Hz, once per drive
+let gx1 = v(xlna.xp)[0] - v(xlna.xn)[0]
+let gv1 = v(outp)[0] - v(outn)[0]
+let gi1 = i(vop)[0] - i(von)[0]
+
 alter @vinp[acmag]=0
 alter @vinn[acmag]=0
 alter @iinjp[acmag]=1u
@@ -96,6 +103,13 @@ ac dec 20 10 100k
 let beta = abs((v(xlna.xp)-v(xlna.xn))/(v(outp)-v(outn)))
 meas ac b1k find beta at=1k
 meas ac b5k find beta at=5k
+
+* the two drives give two equations in the transconductance and the output conductance
+let gx2 = v(xlna.xp)[0] - v(xlna.xn)[0]
+let gv2 = v(outp)[0] - v(outn)[0]
+let gi2 = i(vop)[0] - i(von)[0]
+let gm_us = 1e6*mag((ac1.gi1*gv2 - gi2*ac1.gv1)/(ac1.gx1*gv2 - gx2*ac1.gv1))
+echo "gm_pair_us = $&gm_us"
 let loop_gain = $a1k_value*b1k
 let loop_gain_dc = $a10_value*b5k
 echo "loop_gain = $&loop_gain"

@@ -13,6 +13,7 @@ from continuation import BACKUP_PERIODS, LARGEST_STEPS, PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+OFFSET_SOURCE = "xchan.xlna.vos"
 CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
          "int_ota", "tgate", "comparator", "sr_latch", "clock_gen")
 
@@ -73,7 +74,7 @@ def pelgrom(model):
 
 
 def offset(netlist):
-    """Three-sigma input offset of lna_ota, and the input device that carries it.
+    """Three-sigma input offset of lna_ota from the sizes of its schematic.
 
     The input pair and every NMOS on the pair's drains count, each referred to
     the input with a gm ratio of one, which bounds them for a pair in weak
@@ -91,8 +92,7 @@ def offset(netlist):
     for _, model, sizes in list(pair.values()) + list(loads.values()):
         area = spice_number(sizes["w"]) * spice_number(sizes["l"]) * 1e12
         variance += (pelgrom(model) / area ** 0.5) ** 2
-    name, (_, model, _) = sorted(pair.items())[0]
-    return 3 * variance ** 0.5, f"xchan.xlna.xota.{name}.n{model}"
+    return 3 * variance ** 0.5
 
 
 def parameters(text):
@@ -109,7 +109,7 @@ def parameters(text):
     return params
 
 
-def deck(offset_volts=None, device=None):
+def deck(offset_volts=None):
     title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
 
@@ -118,9 +118,18 @@ def deck(offset_volts=None, device=None):
         moments = times(body)
         stop = f"{moments['en_fall'] * 1e6:g}u"
         body = re.sub(r"(?m)^tran\s+(\S+)\s+\S+((\s+\S+\s+\S+)?\s+uic)", rf"tran \1 {stop}\2", body)
-        body = body.replace("\ntran ", f"\nalter @n.{device}[delvto]={offset_volts:.6e}\n"
-                            f"print @n.{device}[delvto]\ntran ", 1)
+        body = body.replace("\ntran ", f"\nalter @v.{OFFSET_SOURCE}[dc]={offset_volts:.6e}\n"
+                            f"print @v.{OFFSET_SOURCE}[dc]\ntran ", 1)
     return "\n".join([title, environment_file("SIGNOFF_HEADER"), netlist(), body])
+
+
+def schematic(cell):
+    # the offset is a property of the drawn sizes, so it is read from the schematic even when the channel
+    # simulates the extracted leaf, whose fingers are devices of their own
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing; run make netlists")
+    return path.read_text()
 
 
 def netlist():
@@ -247,27 +256,27 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     moments = times((ROOT / "benches" / "startup.sp").read_text())
     if arguments.offset:
-        volts, device = offset(netlist())
+        volts = offset(schematic("lna_ota"))
         print(f"offset_mv = {volts * 1e3:.3f}")
-        runs = [("offset", volts, device, [("offset_code0", 0.0, moments["en_fall"])])]
+        runs = [("offset", volts, [("offset_code0", 0.0, moments["en_fall"])])]
     else:
-        runs = [("startup", None, None, [("code0", 0.0, moments["en_fall"]),
-                                         ("code15", moments["en_rise"], moments["stop"])])]
+        runs = [("startup", None, [("code0", 0.0, moments["en_fall"]),
+                                   ("code15", moments["en_rise"], moments["stop"])])]
 
     failures = 0
-    for name, volts, device, segments in runs:
+    for name, volts, segments in runs:
         run_folder = folder / name
         try:
-            text = deck(volts, device)
+            text = deck(volts)
             stop = times(text)["stop"]
             seconds, continued = run_continued(name, text, run_folder, stop, parameters(text))
             print(f"{name}_cpu_s = {seconds:.1f}")
             print(f"{name}_continuations = {continued}")
             if volts is not None:
                 log = (run_folder / "run0" / f"{name}.log").read_text()
-                applied = re.search(r"(?m)\[delvto\] = (\S+)$", log)
+                applied = re.search(r"(?m)\[dc\] = (\S+)$", log)
                 if not applied or abs(float(applied.group(1)) - volts) > 1e-9:
-                    raise SimulationError(f"{name}: the offset did not reach {device}")
+                    raise SimulationError(f"{name}: the offset did not reach {OFFSET_SOURCE}")
 
             # the differential output is judged from the end of the supply ramp, and as long after EN rises
             measure(run_folder, segments, moments["ramp"])

@@ -1,7 +1,17 @@
 * the ota outputs have pins of their own, tied to OUTP and OUTN one level up, so that a probe can open both loops
 .subckt lna VDD VSS INP INN OTAP OTAN OUTP OUTN VCM IB_LNA SETTLE PR_BIASP PR_BIASN
-xota VDD VSS XP XN OTAP OTAN OUTP OUTN VCM IB_LNA VBL lna_ota
-xls VDD VSS OUTP OUTN LSP LSN VBL level_shift
+xota VDD_OTA VSS XP_OTA XN OTAP OTAN OUTP OUTN VCM IB_OTA VBL lna_ota
+xls VDD_LS VSS OUTP OUTN LSP LSN VBL level_shift
+
+* supply and bias currents of the ota and the followers are read from 0 V sources,
+* because an extracted leaf renames its devices
+vota VDD VDD_OTA 0
+vib IB_LNA IB_OTA 0
+vls VDD VDD_LS 0
+
+* the pair's gate current out of XP, and the input offset of the start-up bench's offset run
+vos XP XP_OTA 0
+
 xcaps INP INN XP XN OUTP OUTN VSS lna_caps
 
 * pseudo-resistors, three balanced elements from each x to the opposite follower
@@ -20,7 +30,7 @@ vsn XN SXN 0
 xsp SXP LSN SETTLE VSS settle_switch
 xsn SXN LSP SETTLE VSS settle_switch
 
-* estimated wire loads of the leaves not drawn yet; lna_caps carries those of x and the outputs
+* estimated wire loads of the leaves not simulated from their layouts yet; lna_caps carries those of x and the outputs
 cwlsp LSP VSS 5f
 cwlsn LSN VSS 5f
 cwmp1 MP1 VSS 1f

@@ -22,17 +22,16 @@ XM15 OUTN VCN F1 VSS sg13_hv_nmos w=32u l=8u ng=4 m=1
 
 
 def test_offset_known_answer():
-    volts, device = startup.offset(OTA)
+    volts = startup.offset(OTA)
     pair = HV_PMOS / (400 * 0.5) ** 0.5
     sink = HV_NMOS / (112 * 8) ** 0.5
     assert volts == pytest.approx(3 * (2 * pair ** 2 + 2 * sink ** 2) ** 0.5, rel=1e-6)
     assert volts == pytest.approx(1.676e-3, rel=0.002)
-    assert device == "xchan.xlna.xota.xm10.nsg13_hv_pmos"
 
 
 def test_offset_grows_as_the_pair_shrinks():
     smaller = OTA.replace("w=400u l=0.5u", "w=100u l=0.5u")
-    assert startup.offset(smaller)[0] > 1.5 * startup.offset(OTA)[0]
+    assert startup.offset(smaller) > 1.5 * startup.offset(OTA)
 
 
 def test_offset_needs_the_pair():
