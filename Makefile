@@ -33,7 +33,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 
 # pictures of the drawn leaves, committed with the notes
 .PHONY: plots
-plots: doc/layout_lna_caps.png doc/layout_settle_switch.png doc/layout_pseudo_res.png
+plots: doc/layout_lna_caps.png doc/layout_settle_switch.png doc/layout_pseudo_res.png doc/layout_lna_ota.png doc/layout_level_shift.png
 
 doc/layout_%.png: $(BUILD)/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 600

@@ -4,8 +4,8 @@ Layout notes
 Design
 ------
 
-Three leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``
-and ``pseudo_res``. Each is a short KLayout script in ``layout/`` that
+Five leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``,
+``pseudo_res``, ``lna_ota`` and ``level_shift``. Each is a short KLayout script in ``layout/`` that
 places the kit's PCells (library SG13_dev) and draws the straps by
 coordinates. ``make layout`` writes ``build/gds/CELL.gds``. The channel
 simulates ``lna_caps`` and ``settle_switch`` from the netlists that Magic
@@ -137,13 +137,109 @@ Metal1. The cell is 62.4 um by 28.3 um.
 
    pseudo_res as drawn (``make plots`` from ``build/gds/pseudo_res.gds``).
 
+lna_ota
+~~~~~~~
+
+Every device is a kit PCell whose fingers are strapped by the helper
+``Fingers`` in ``layout/kit.py``. Even diffusion stripes go down to a Metal1
+rail under the device and odd stripes up to a rail above it, and the gates
+are joined by a poly bar above the diffusion with its contact at one end,
+outside the diffusion. Nets between devices rise on Metal2 to Metal3 tracks.
+The script refuses two nets whose Metal2 risers share a column. The cell is
+129.6 um by 146.7 um, with the NMOS rows at the bottom, the PMOS rows on VDD
+above them and the input pair on top.
+
+.. list-table:: Placement of lna_ota, from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1 to 3
+     - folding sinks M14 (left) and M15 (right), seven fingers each a row
+   * - 4
+     - cascodes M16 and M17, CMFB sinks M24 and M25, thin-oxide CMFB inputs
+       M27, M26 (left) and M28, M29 (right)
+   * - 5
+     - bias sinks M33, M7, M5, M1, M2, M8
+   * - 6
+     - top sources M22, M20 and M21, M23
+   * - 7
+     - M10, M9, M4, M3, CMFB load M30, cascodes M18 and M19, load M31, M6, M32
+   * - 8 to 11
+     - tail M11, two halves of sixteen fingers a row
+   * - 12, 13
+     - input pair M12 and M13 in its own well on TAIL
+
+Each pair of the two sides (M14 and M15, M16 and M17, M18 and M19, M20 and
+M21, M22 and M23, M24 and M25, M30 and M31) sits mirrored about the cell's
+centre line, with the gate contacts on the outer ends. The input pair is two
+rows of 22 two-finger units (10 um by 0.5 um a finger) that share their
+source stripes. Each row holds ABBA groups (BAAB in the upper row) between
+a dummy unit at each end, so both halves have one centroid in each row and
+in the cell. The dummies have gate, drain and source on TAIL, and LVS drops
+them. The A units are contacted above the diffusion and the B units below
+it, which gives each gate net one Metal1 line a row. TAIL, F1 and F2 run on
+Metal2 across the rows, and three ntap1 between the rows tie the well to
+TAIL.
+
+INP and INN stay inside the pair, whose Metal3 joins at its left and right
+ends are the ports. F1 and F2 go down to the folding rows on Metal4 at
+x = -18.41 um and +18.41 um. The outputs rise on Metal2 from the NMOS to the
+PMOS cascodes near the centre line and end there, 35 um under the pair.
+Every NMOS row has ptap1 under its VSS rail, and every PMOS row on VDD has
+ntap1 under its rail. ``make rules`` finds no N+ area farther than 20 um
+from a substrate tie.
+
+.. list-table:: Ports of lna_ota
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - VDD, OUTP, OUTN
+     - Metal2
+   * - VSS, SENSEP, SENSEN, IB
+     - Metal1
+   * - INP, INN, VCM, VBL
+     - Metal3
+
+.. figure:: ../layout_lna_ota.png
+
+   lna_ota as drawn (``make plots`` from ``build/gds/lna_ota.gds``).
+
+level_shift
+~~~~~~~~~~~
+
+The followers M1 (OUTP to LSP) and M2 (OUTN to LSN) are single 8 um by 1 um
+fingers at the left and right ends. The sinks M3 and M4 are eight PCells of
+four fingers (8 um by 8 um), two a row in four rows, with M3 and M4 changing
+sides from row to row so that both share one centroid. Their sources share
+one VSS rail a row, with ptap1 under it, and their gates join on two Metal2
+lines at the row ends. LSP, LSN, VBL and VDD run on Metal3 above the sinks.
+The cell is 81.2 um by 52.1 um.
+
+.. list-table:: Ports of level_shift
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - VDD, LSP, LSN, VBL
+     - Metal3
+   * - VSS, OUTP, OUTN
+     - Metal1
+
+.. figure:: ../layout_level_shift.png
+
+   level_shift as drawn (``make plots`` from ``build/gds/level_shift.gds``).
+
 Results
 -------
 
 ``signoff run signoff/lna_caps.toml``, ``signoff run
 signoff/settle_switch.toml`` and ``signoff run signoff/pseudo_res.toml``
 pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
-PASS). Their own rows run on the extracted netlists.
+PASS). So does ``signoff run signoff/lna_ota.toml``. ``signoff run
+signoff/level_shift.toml`` passes DRC and LVS and fails its row (see Open
+items). The rows run on the extracted netlists.
 
 .. list-table:: Rows of the drawn leaves (extracted)
    :header-rows: 1
@@ -173,6 +269,16 @@ PASS). Their own rows run on the extracted netlists.
      - 16.2
      - 16.2
      - 9.6
+   * - pair_gm at 50 C, uS per side
+     - 150 or more
+     - 171.8
+     - 166.8
+     - 175.6
+   * - level_shift, V
+     - 0.25 to 0.35
+     - 0.210
+     - 0.264
+     - 0.161
 
 The ratio deck drives the inputs and then the outputs differentially with
 X held at AC ground, so it counts the coupling from X to the wrong output
@@ -184,6 +290,13 @@ neighbouring units and moves the ratio by 0.06 %.
 
 The leakage deck holds A at 0.35 V and B at 0.34 V with SETTLE at VSS and
 reads the current out of A, at 50 C at every corner.
+
+The gm deck holds both outputs and the sense pins at VCM with voltage
+sources, sets both inputs to 0.35 V, feeds 1 uA into IB and reads the
+output currents for a differential input at 10 Hz. With the outputs held,
+each output current is the transconductance of one side. The schematic gives
+171.8 uS at typical and 50 C, as the layout does. The shift deck sets both
+outputs to VCM and takes VBL from a diode copy of M33 at the 0.5 uA of M32.
 
 The string row is three elements in series, stepped by 2 mV around 0.35 V
 with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
@@ -227,8 +340,80 @@ and edge give the 15.0 pF of the 100 um square within 0.01 %.
 The PCell's source and drain Metal1 of a 0.5 um switch covers 0.08 um2,
 under the 0.09 um2 of M1.d. Both are extended downwards by 0.4 um.
 
+The first ``level_shift`` drew M3 and M4 with eight fingers each, and LVS
+reported W = 64 um against the schematic's 128 um. The sinks were redrawn in
+four rows.
+
+In ``lna_ota`` the F1 and F2 via stacks first sat 0.49 um beside a finger
+stripe of their own net, which left a 0.2 um notch in Metal1 under the 0.22
+um of M1.e (``make rules``). The stacks are now centred on that stripe
+(x = -18.41 um and +18.41 um).
+
+With layout keys for the extracted ``lna_ota`` and ``level_shift`` in the
+channel, ``signoff sim signoff/channel.toml lna --corner typ`` stopped at
+its X guard (XN 26.6 mV from LSP, outputs at 0.614 V and 0.586 V), although
+the extracted OTA alone is balanced to the last digit with its outputs held.
+Newton declares the operating point converged once X moves by less than
+vntol (1 uV) an iteration, which on the 48 GOhm strings can happen far from
+the solution. With vntol at 1 nV the same deck lands on XN within 2.33 mV of
+LSP with balanced outputs (0.5989 V and 0.5995 V), but its operating point
+alone takes about 5 CPU minutes. The two leaves therefore have no layout key
+in the channel yet (see Open items).
+
 Open items
 ----------
+
+The level shift misses its row at typical and fast. The followers are
+8 um by 1 um, which puts X at 0.33 V at slow (see the LNA notes), and a
+follower of that size sits 0.21 V below its gate at typical and 0.16 V at
+fast. A W/L near 1 gives 0.25 to 0.35 V but moves X at slow below the
+pair's window, so the row or the follower must change in the design.
+
+``lna_ota`` and ``level_shift`` are simulated from their schematics in the
+channel until the lna bench's operating point converges on them within its
+time. A nodeset made from the extracted netlists (``benches/lna_nodeset.py``
+reads the schematics) is the first thing to try.
+
+The lna bench already reads ``ota_ua`` and ``follower_ua`` from the 0 V
+sources ``vota``, ``vib`` and ``vls`` in ``spice/lna.sp``, and the pair's
+gate current from ``vos`` in series with XP, so that none of its figures
+needs a device name inside the two leaves. ``gm_pair_us`` is solved from the
+two .ac runs at 10 Hz, where the OTA output currents through ``vop`` and
+``von`` and the X and output voltages give two equations in the
+transconductance and the output conductance. It is the OTA's transconductance
+at its outputs, which is 4 % under the pair's own gm because part of the
+pair's current stays in the folding node. The start-up bench's offset run
+steps ``vos`` by the three-sigma offset, which it computes from the
+schematic's sizes.
+
+.. list-table:: lna bench at typical (``signoff sim signoff/channel.toml lna
+   --corner typ``), device probes with the extracted lna_caps, port probes
+   with ``--schematic``
+   :header-rows: 1
+
+   * - Figure
+     - device probes
+     - port probes
+   * - gm_pair_us
+     - 187.7
+     - 180.1
+   * - ota_ua
+     - 25.759
+     - 25.759
+   * - follower_ua
+     - 2.0499
+     - 2.0499
+   * - lna.gain_db
+     - 40.31
+     - 40.34
+   * - lna.f_high_hz
+     - 7292
+     - 7810
+     - 7810
+
+The ``lna_margin`` bench probes vds and vdsat of every device of its OTA and
+follower copy by name, so it fails while the channel simulates the extracted
+leaves. It has no row.
 
 The lna bench reads the gate and junction current of the element half M1
 and the replica current of M5 by device name inside ``xrp1``. Extraction
