@@ -93,3 +93,33 @@ demo: venv all
 .PHONY: startup-offset
 startup-offset: venv all
 	signoff sim signoff/channel.toml startup_offset --corner slow
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, outside ci
+CROSSINGS := slow fast_low_vdd slow_mos_fast_rc fast_mos_slow_rc
+CROSSING_BENCHES := lna trim stability cmrr bias_gen clock_gen comparator pseudo_res_r caps_ratio settle_leak
+crossing_logs := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(BUILD)/crossings/$(corner)/%.log))
+
+# the hp_corner row sweeps supply and temperature, so the trim check is held to the crossing's own
+trim_at_slow := --at vdd=1.08 --at temp=20
+trim_at_fast_low_vdd := --at vdd=1.08 --at temp=50
+trim_at_slow_mos_fast_rc := --at vdd=1.2 --at temp=37
+trim_at_fast_mos_slow_rc := --at vdd=1.2 --at temp=37
+
+.PHONY: crossings crossing-logs
+crossings: venv netlists layout
+	rm -rf $(BUILD)/crossings
+	$(MAKE) --no-print-directory -j2 crossing-logs
+	@failed=$$(grep -L '^exit status 0$$' $(crossing_logs)); \
+	if [ -n "$$failed" ]; then echo "runs that failed:"; echo "$$failed"; exit 1; fi
+
+crossing-logs: $(crossing_logs)
+
+# one run a log, two at a time; a failed run still leaves its log and exit status
+crossing = $(firstword $(subst /, ,$*))
+
+$(crossing_logs): $(BUILD)/crossings/%.log:
+	@mkdir -p $(dir $@)
+	@echo "crossing $(crossing): $(notdir $*)"
+	@OMP_NUM_THREADS=1 signoff sim crossings/crossings.toml $(notdir $*) --corner $(crossing) \
+	  $(if $(filter trim,$(notdir $*)),$(trim_at_$(crossing))) -j 1 --out $(BUILD)/crossings/$* > $@ 2>&1; \
+	echo "exit status $$?" >> $@
