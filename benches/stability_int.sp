@@ -174,6 +174,9 @@ id2p 0 o2p dc 0 ac 0
 id2n 0 o2n dc 0 ac 0
 ic2 0 c2y dc 0 ac 0
 
+* plain newton stalls at ss, 1.2 V and 37 C and the operating point falls back to a transient one, so gmin stepping starts early
+.option itl1=500
+
 .nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6
 .nodeset v(xs.s1p)=0.6 v(xs.s1n)=0.6 v(xs.s2p)=0.6 v(xs.s2n)=0.6
 
