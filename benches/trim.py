@@ -102,6 +102,19 @@ def check_deck(code, temp, vdd, start=""):
     return "\n".join(lines) + "\n"
 
 
+# the search's solution is made at 37 C and 1.2 V, and at slow, 20 C and 1.08 V the check's operating point
+# falls back to a transient one from it, so a failed check runs once more from the lna nodeset alone
+def run_check(code, temp, vdd, folder):
+    start = start_nodesets(os.path.join(folder, f"code{code}.ns"))
+    try:
+        lna_deck.run("check", check_deck(code, temp, vdd, start))
+        return "search solution"
+    except lna_deck.SimulationError as error:
+        print(f"trim: {error}; checking again from the lna nodeset", file=sys.stderr)
+    lna_deck.run("check_nodeset", check_deck(code, temp, vdd))
+    return "lna nodeset"
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -119,14 +132,14 @@ def main():
         code = nearest_code(corners)
         temp = os.environ.get("SIGNOFF_TEMP", "37")
         vdd = os.environ.get("SIGNOFF_VDD", "1.2")
-        start = start_nodesets(os.path.join(folder, f"code{code}.ns"))
-        lna_deck.run("check", check_deck(code, temp, vdd, start))
+        start = run_check(code, temp, vdd, folder)
         f_low = low_corner(*read_response(os.path.join(folder, "check.txt")))
     except (ValueError, lna_deck.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for each in sorted(corners):
         print(f"# code {each}: {corners[each]:.1f} Hz at 37 C and 1.2 V")
+    print(f"# check started from the {start}")
     print(f"untrimmed_hz = {corners[UNTRIMMED]:.1f}")
     print(f"untrimmed_error_pct = {100 * (corners[UNTRIMMED] / TARGET_HZ - 1):.1f}")
     print(f"code = {code}")

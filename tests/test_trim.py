@@ -119,3 +119,51 @@ def test_garbled_or_missing_start_fails(tmp_path):
         trim.start_nodesets(path)
     with pytest.raises(ValueError):
         trim.start_nodesets(tmp_path / "code4.ns")
+
+
+def fake_check(runs, failing):
+    def run(name, text):
+        runs.append((name, text))
+        if name in failing:
+            raise trim.lna_deck.SimulationError(f"{name}: 'Transient op' in the log")
+        return ""
+    return run
+
+
+@pytest.fixture
+def search_solution(tmp_path, monkeypatch):
+    (tmp_path / "code15.ns").write_text(".ic v(xlna.xp) = 0.331\n")
+    monkeypatch.setattr(trim, "check_deck", lambda code, temp, vdd, start="": f"code {code} at {temp} C {vdd} V\n{start}")
+    return tmp_path
+
+
+def test_check_starts_from_the_search_solution(search_solution, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=()))
+    assert trim.run_check(15, "20", "1.08", search_solution) == "search solution"
+    assert [name for name, _ in runs] == ["check"]
+    assert ".nodeset v(xlna.xp) = 0.331" in runs[0][1]
+
+
+def test_failed_check_runs_again_from_the_lna_nodeset(search_solution, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("check",)))
+    assert trim.run_check(15, "20", "1.08", search_solution) == "lna nodeset"
+    assert [name for name, _ in runs] == ["check", "check_nodeset"]
+    assert ".nodeset" not in runs[1][1]
+    assert runs[1][1].startswith("code 15 at 20 C 1.08 V")
+
+
+def test_check_failing_from_both_starts_fails(search_solution, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("check", "check_nodeset")))
+    with pytest.raises(trim.lna_deck.SimulationError):
+        trim.run_check(15, "20", "1.08", search_solution)
+
+
+def test_check_without_a_search_solution_fails(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=()))
+    with pytest.raises(ValueError):
+        trim.run_check(15, "20", "1.08", tmp_path)
+    assert runs == []
