@@ -109,12 +109,13 @@ trim_at_fast_mos_slow_rc := --at vdd=1.2 --at temp=37
 crossings: venv netlists layout
 	rm -rf $(BUILD)/crossings
 	$(MAKE) --no-print-directory -j2 crossing-logs
-	@failed=$$(grep -L '^exit status 0$$' $(crossing_logs)); \
+	@failed=$$(for log in $(crossing_logs); do grep -qx 'exit status 0' $$log 2>/dev/null || echo $$log; done); \
 	if [ -n "$$failed" ]; then echo "runs that failed:"; echo "$$failed"; exit 1; fi
 
 crossing-logs: $(crossing_logs)
 
-# one run a log, two at a time; a failed run still leaves its log and exit status
+# one run a log, two at a time
+# A failed run still leaves its log, with its exit status on the last line.
 crossing = $(firstword $(subst /, ,$*))
 
 $(crossing_logs): $(BUILD)/crossings/%.log:

@@ -59,5 +59,6 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `benches/` | ngspice decks and the scripts that measure their figures |
 | `model/` | the study of the loop coefficients in Python; the model of the channel is not built yet |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings of the supply, temperature and process ranges, run by `make crossings` outside CI (crossings notes) |
 | `tests/` | tests of the measurement scripts and the logic; `tests/cases/` holds their inputs |
 | `doc/` | design review (`design_review.rst`) and design notes of each block (`notes/`) |
