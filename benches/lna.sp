@@ -21,10 +21,11 @@ xs1n outn an p1 p1b vdd 0 tgate
 xs2n an acm p2 p2b vdd 0 tgate
 xcsn an cm cap_cmim w=2.85u l=2.85u m=1
 
-* the top plates float between open switches at dc, so the operating point needs a path of its own
-rap ap cm 1e12
-ran an cm 1e12
-racm acm cm 1e12
+* the top plates float between open switches at dc, so the operating point needs a path of its own;
+* 1 GOhm rather than more, because at ff, 1.2 V and 37 C the lna fell into its second solution with 1e12
+rap ap cm 1e9
+ran an cm 1e9
+racm acm cm 1e9
 
 * equivalent 25 MOhm per side, removed for the transient
 rload outp outn 50meg
