@@ -62,16 +62,8 @@ let ota_ua = 1e6*(@n.xlna.xota.xm11.nsg13_lv_pmos[ids] + @n.xlna.xota.xm20.nsg13
 let follower_ua = 1e6*(@n.xlna.xls.xm1.nsg13_lv_nmos[ids] + @n.xlna.xls.xm2.nsg13_lv_nmos[ids])
 echo "ota_ua = $&ota_ua"
 echo "follower_ua = $&follower_ua"
-let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
-set leak_x_value = "$&leak_x"
 
-* the element half has the density of its replica, whose 100 fingers carry the chain current
-let i_f = abs(@n.xlna.xrp1.xm5.nsg13_lv_pmos[ids])/100
-set i_f_value = "$&i_f"
-let if_pa = 1e12*$i_f_value
-let ig_over_if = $leak_x_value/$i_f_value
-echo "if_pa = $&if_pa"
-echo "ig_over_if = $&ig_over_if"
+* if_pa and ig_over_if are inner currents of the extracted pseudo_res, printed by the lna_leakage bench
 
 ac dec 20 10 100k
 let g = db(v(outp)-v(outn))

@@ -49,6 +49,20 @@ def netlist():
     return text
 
 
+def schematic(text, cell, folder=ROOT / "build" / "xschem"):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no schematic netlist")
+    pattern = rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*$"
+    own = re.search(pattern, path.read_text())
+    if not own:
+        raise SimulationError(f"{path} lacks subcircuit {cell}")
+    text, count = re.subn(pattern, lambda _: own.group(0), text)
+    if count != 1:
+        raise SimulationError(f"netlist has {count} subcircuits {cell}, one expected")
+    return text
+
+
 # bias and element nodes of the nodeset, which hold only at code 8
 CODE_NODES = re.compile(r"v\((?:biasp|biasn|xhp\.|xlna\.xr[pn]\d)")
 
