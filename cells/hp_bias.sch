@@ -13,7 +13,8 @@ T {dac bit 0, 1 unit} 950 185 0 0 0.2 0.2 {}
 T {dac bit 1, 2 units} 1350 185 0 0 0.2 0.2 {}
 T {dac bit 2, 4 units} 1750 185 0 0 0.2 0.2 {}
 T {dac bit 3, 8 units} 2150 185 0 0 0.2 0.2 {}
-T {static trim switches} 780 -190 0 0 0.2 0.2 {}
+T {static trim switches, thick oxide:
+thin ones leak nA when off at fast} 780 -205 0 0 0.2 0.2 {}
 T {en switch} 2550 -185 0 0 0.2 0.2 {}
 T {pr_biasp diode, 100 fingers like
 the 2 nA element sources, short
@@ -100,28 +101,28 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 l=10u w=20u ng=20 m=1 model=sg
 C {lab_pin.sym} 80 200 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M2 l=10u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 200 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -20 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -20 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=l3 sig_type=std_logic lab=D12}
 C {lab_pin.sym} 340 -20 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -20 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 200 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -20 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 1 {name=l7 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 880 -20 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M4 l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -20 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l10 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280 -20 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M5 l=10u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -20 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -20 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 1 {name=l13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1680 -20 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=M6 l=10u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -20 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -20 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 1 {name=l16 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2080 -20 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 -120 0 1 {name=l18 sig_type=std_logic lab=DAC}
