@@ -38,7 +38,15 @@ def test_string_is_three_elements_of_the_stepped_resistance(tmp_path):
     assert figures["string_gohm"] == pytest.approx([15], rel=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["caps_ratio.sp", "settle_leak.sp", "pseudo_res_r.sp"])
+def test_code_deck_follows_twelve_plus_code(tmp_path):
+    _, figures = run("hp_bias_code.sp", "hp_bias_standin.sp", tmp_path)
+    assert figures["code0_na"] == pytest.approx([12], rel=1e-3)
+    assert figures["code8_na"] == pytest.approx([20], rel=1e-3)
+    assert figures["ratio_15_0"] == pytest.approx([2.25], rel=1e-3)
+    assert figures["step_7_8_pct"] == pytest.approx([100 / 19], rel=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["caps_ratio.sp", "settle_leak.sp", "pseudo_res_r.sp", "hp_bias_code.sp"])
 def test_missing_cell_gives_no_figure(deck, tmp_path):
     result, figures = run(deck, None, tmp_path)
     assert not figures
