@@ -5,7 +5,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim layout clean
-all: netlists cosim layout
+all: netlists cosim layout extracted
 
 # netlists of the leaf cells
 netlists: $(netlists)
@@ -31,9 +31,19 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(BUILD)/gds $(BUILD)/pycache
 	PYTHONPYCACHEPREFIX=$(abspath $(BUILD)/pycache) $(PYTHON_EXE) $< $@
 
+# extracted leaves for the channel, whose hundreds of parallel fingers slow every transient,
+# so each set of them is merged into one device with the summed junctions
+MERGED := pseudo_res hp_bias
+.PHONY: extracted
+extracted: $(MERGED:%=$(BUILD)/extracted/%_merged.spice)
+
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/$*.spice > $@
+
 # pictures of the drawn leaves, committed with the notes
 .PHONY: plots
-plots: doc/layout_lna_caps.png doc/layout_settle_switch.png doc/layout_pseudo_res.png
+plots: doc/layout_lna_caps.png doc/layout_settle_switch.png doc/layout_pseudo_res.png doc/layout_hp_bias.png
 
 doc/layout_%.png: $(BUILD)/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 600
