@@ -42,8 +42,9 @@ def main():
         if result.returncode != 0 or re.search(r"(?m)^(Error|error:)|Transient op", log):
             print(log, file=sys.stderr)
             return 1
+        # the dac's inner levels follow the code and the switch device, and a stale one stalled newton
         cards = [re.sub(r"^\.ic ", ".nodeset ", line) for line in Path(folder, "open.ns").read_text().splitlines()
-                 if line.startswith(".ic ")]
+                 if line.startswith(".ic ") and not line.startswith(".ic v(xhp.")]
 
     # the lna bench's copy of the ota and followers starts from the same levels
     copy = [card.replace("v(xlna.xota.", "v(xtota.").replace("v(xlna.xls.", "v(xtls.") for card in cards
