@@ -4,14 +4,14 @@ Layout notes
 Design
 ------
 
-Three leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``
-and ``pseudo_res``. Each is a short KLayout script in ``layout/`` that
-places the kit's PCells (library SG13_dev) and draws the straps by
-coordinates. ``make layout`` writes ``build/gds/CELL.gds``. The channel
-simulates ``lna_caps`` and ``settle_switch`` from the netlists that Magic
-extracts from these files (capacitance only). ``pseudo_res`` has its own
-configuration, but the channel still simulates its schematic (see Open
-items).
+Four leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``,
+``pseudo_res`` and ``hp_bias``. Each is a short KLayout script in
+``layout/`` that places the kit's PCells (library SG13_dev) and draws the
+straps by coordinates. ``make layout`` writes ``build/gds/CELL.gds``. The
+channel simulates all four from the netlists that Magic extracts from these
+files (capacitance only). For ``pseudo_res`` and ``hp_bias``, ``make
+extracted`` merges each set of parallel fingers in Magic's netlist into one
+device (see pseudo_res in the channel).
 
 lna_caps
 ~~~~~~~~
@@ -133,16 +133,111 @@ M3 and M4 in a thick-oxide well on S, and the gate sink M7 with the
 substrate tie. G, T, M, S and VSS run on Metal2. Every port is labelled on
 Metal1. The cell is 62.4 um by 28.3 um.
 
+The element's fingers lie 7.7 um above the replica's top row, so that a
+gradient or an orientation-dependent offset moves both alike.
+
 .. figure:: ../layout_pseudo_res.png
 
    pseudo_res as drawn (``make plots`` from ``build/gds/pseudo_res.gds``).
+
+hp_bias
+~~~~~~~
+
+The 47 units of the current DAC (1 um by 10 um thick-oxide NMOS, one finger
+each) fill a 7 by 7 array whose centre holds the single unit of bit 0. Every
+other group sits in pairs that are point symmetric about that centre, so all
+groups share its centroid and a linear gradient moves each bit by its
+weight. A ring of dummies surrounds the array, and two more fill the spare
+sites of the core. Every dummy has its gate, source and drain on VSS.
+
+.. list-table:: Sites of the DAC array (bottom row first, ring of dummies not shown)
+   :header-rows: 1
+
+   * - Row
+     - Sites
+   * - 0, 2, 4, 6
+     - M1 M2 M1 M6 M1 M2 M1
+   * - 1, 5
+     - M2 M6 M1 dummy M1 M6 M2
+   * - 3
+     - M5 M5 M4 M3 M4 M5 M5
+
+Each row has a gate rail above it on IB_HP and a VSS rail below it. The
+drains of M1 rise to the gate rail. The drains of the other units drop on
+Metal2 to one Metal3 track per net below the row, and the tracks end on
+Metal2 spines (D12, D0, D1, D2, D3) right of the array. Above each spine
+sits its thick-oxide switch (M7 to M11), and the enable switch M12 follows.
+Their drains share a Metal1 DAC bus. Long ptap1 strips below and above the
+array keep every unit within 16 um of a substrate tie.
+
+The PR_BIASN diode M16 is four rows of 25 thick-oxide fingers above the
+switches, between two ptap1 strips. The PMOS mirror is eight rows of 25
+fingers in one well, M13 and M15 in the order M13 M15 M15 M13 M13 M15 M15
+M13, so both share a centroid. Each row has its gate rail below, its drain
+rail above and its sources on a Metal2 rail along the diffusion. The rails
+end on the PR_BIASP and PR_BIASN spines at the right. M14 sits in the same
+well right of the rows. Metal3 carries EN from M12 to M14 and VDD down to
+the gate of M7. The cell is 122.5 um by 82.9 um.
+
+.. list-table:: Ports of hp_bias
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - IB_HP
+     - Metal2
+     - spine left of the array
+   * - VSS
+     - Metal1
+     - spine at the far left
+   * - VDD
+     - Metal2
+     - spine left of the PMOS rows
+   * - TRIM0 to TRIM3, EN
+     - Metal1
+     - gate pads below M8 to M12
+   * - PR_BIASP, PR_BIASN
+     - Metal2
+     - spines right of the rows
+
+.. figure:: ../layout_hp_bias.png
+
+   hp_bias as drawn (``make plots`` from ``build/gds/hp_bias.gds``).
+
+pseudo_res in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lna bench read the gate and junction current of the element half M1 and
+the replica current of M5 by device name inside ``xrp1``, which extraction
+renumbers. Neither current reaches a port. The current at A also carries
+the element's channel current, and the replica current flows from S through
+T to G, while VDD and VSS carry it together with the currents of M6 and M3.
+The ``lna_leakage`` bench therefore takes ``pseudo_res`` and ``lna_ota``
+from their schematics, solves the LNA operating point at code 8 and prints
+if_pa, the X leakage sum (x_leakage_fa) and ig_over_if. The lna bench keeps
+every other figure on the extracted cells.
+
+Magic extracts each finger as a device of its own, which gives every
+``pseudo_res`` 107 devices and ``hp_bias`` about 400. With six elements the
+lna transient did not finish within its 15 minutes. ``scripts/merge_fingers.py``
+joins the fingers that share model, size, gate, bulk and diffusion nets
+into one device with ng set to their count and the junction areas and
+perimeters summed. It drops devices with every terminal on one net (the
+dummies) and keeps the wiring capacitors. The channel names the merged
+netlists with the ``extracted`` key of each [[cell]]. On the merged
+netlists the string deck gives 16.243 GOhm at typical and 9.636 GOhm at
+fast (16.245 and 9.637 on Magic's), and the code deck of ``hp_bias`` gives
+ratios of 2.2495 and 2.2422 (2.2495 and 2.2422 on Magic's), each with
+``signoff sim`` on a copy of the leaf's configuration that names the merged
+netlist.
 
 Results
 -------
 
 ``signoff run signoff/lna_caps.toml``, ``signoff run
-signoff/settle_switch.toml`` and ``signoff run signoff/pseudo_res.toml``
-pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
+signoff/settle_switch.toml``, ``signoff run signoff/pseudo_res.toml`` and
+``signoff run signoff/hp_bias.toml`` pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
 PASS). Their own rows run on the extracted netlists.
 
 .. list-table:: Rows of the drawn leaves (extracted)
@@ -217,6 +312,69 @@ TopMetal2 lines of the two halves lie side by side), which counts twice
 for a differential signal, and 77 fF to VSS. The feedback factor falls by
 7 %, and the upper edge and the loop gain with it. Both rows still hold.
 
+.. list-table:: hp_bias code deck (``signoff run signoff/hp_bias.toml``, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ratio_15_0
+     - 2.18 to 2.32
+     - 2.250
+     - 2.250
+     - 2.242
+   * - code8_na
+     -
+     - 2.007
+     - 1.988
+     - 2.022
+   * - step_7_8_pct
+     -
+     - 5.24
+     - 5.23
+     - 5.23
+
+The code deck feeds IB_HP with 100 nA and reads the current of a copy of the
+2-finger element source (M6 of ``pseudo_res``) on PR_BIASP, with its drain
+at 0.835 V, at codes 0, 7, 8 and 15. The ratio is 27/12 = 2.25 by design
+and the step from code 7 to code 8 is 5.26 %.
+
+.. list-table:: LNA and trim with all four leaves extracted (``signoff sim
+   signoff/channel.toml BENCH --corner typ``, lna_ota and its followers from
+   their schematics)
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - typ
+   * - lna
+     - gain_db (limit 39.5 to 40.5)
+     - 40.39
+   * - lna
+     - f_high_hz (limit 5300 or more)
+     - 7179
+   * - lna
+     - load_error_db, x_guard_mv
+     - -0.028, 1.87
+   * - lna
+     - loop_gain (1 kHz), loop_gain_dc
+     - 6.79, 29.1
+   * - lna_leakage
+     - if_pa, x_leakage_fa, ig_over_if (schematic pseudo_res and lna_ota)
+     - 10.13, 21.4, 0.0021
+   * - trim
+     - untrimmed corner at code 8 (37 C, 1.2 V)
+     - 175.9 Hz
+   * - trim
+     - code, f_low_hz at 20 and 50 C, 1.08 and 1.32 V
+     - 11, 199.0 to 207.3 Hz
+
+The trim figures are the same with ``pseudo_res`` alone extracted and
+``hp_bias`` from its schematic. At fast the untrimmed corner is 268.8 Hz and
+code 0 gives 199.6 Hz at 37 C and 1.2 V (trim bench at fast).
+
 Design failures
 ---------------
 
@@ -227,12 +385,39 @@ and edge give the 15.0 pF of the 100 um square within 0.01 %.
 The PCell's source and drain Metal1 of a 0.5 um switch covers 0.08 um2,
 under the 0.09 um2 of M1.d. Both are extended downwards by 0.4 um.
 
+The first ``hp_bias`` code deck gave a ratio of 1.93 at fast, on the
+schematic as well. The thin-oxide trim switches leaked about 2.7 nA each
+into the DAC when off (1.32 V, 50 C), which added to the low codes. The
+switches M7 to M11 are now thick-oxide NMOS of the same size, and the ratio
+is 2.24 or more at every corner.
+
+LVS kept the ``hp_bias`` dummies while their gates sat on the IB_HP rail,
+because netgen drops only devices with every terminal on one net. Each
+dummy's gate is now contacted under the VSS rail instead.
+
+With the thick-oxide switches the LNA operating point fell back to
+ngspice's transient solution, because the nodeset still held the DAC's inner
+levels of the thin-oxide switches (D12 at 0.69 V against 0.53 V now). The
+generator of the LNA nodeset now leaves out the inner nodes of ``hp_bias``,
+and the committed nodeset lost those six lines. The generator itself stops
+on a transient operating point in its SETTLE sweep, with the thin-oxide
+switches as well, so the nodeset could not be made again.
+
+With Magic's netlists of ``pseudo_res`` and ``hp_bias``, whose fingers are
+single devices, the lna bench had not finished after its 15 minutes at
+typical. The merged netlists (see pseudo_res in the channel) bring it back to
+about 5 minutes.
+
+The thick-oxide marker over M16 came within 0.22 um of the ptap1 strip below
+it (TGO.b asks 0.27 um). The marker now starts 0.8 um below the first row.
+
 Open items
 ----------
 
-The lna bench reads the gate and junction current of the element half M1
-and the replica current of M5 by device name inside ``xrp1``. Extraction
-renumbers these devices, so ``pseudo_res`` gets no layout key in the channel
-until those figures are taken another way. The settle switch's share of the
-X leakage is read from the 0 V sources ``vsp`` and ``vsn`` in ``spice/lna.sp``
-for the same reason.
+The ``lna_leakage`` bench reads if_pa and ig_over_if on the schematics of
+``pseudo_res`` and ``lna_ota``, so these two figures do not yet follow the
+drawn element. The settle switch's share of the X leakage is read from the
+0 V sources ``vsp`` and ``vsn`` in ``spice/lna.sp``, because an extracted
+switch renames its device. The estimated loads of MP1, MP2, MN1 and MN2
+stay, because the wiring between the elements belongs to the lna level,
+which is not drawn.

@@ -14,7 +14,7 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on first-cut transistors at every corner, with the decimator co-simulated in ngspice. Every figure below comes from schematic netlists and was made by `signoff sim signoff/channel.toml BENCH --corner CORNER` before lna_caps and settle_switch were drawn, unless a design note is named. The lna bench on their extracted netlists is given in the layout notes (Results). Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on first-cut transistors at every corner, with the decimator co-simulated in ngspice. Every figure below comes from schematic netlists and was made by `signoff sim signoff/channel.toml BENCH --corner CORNER` before lna_caps, settle_switch, pseudo_res and hp_bias were drawn, unless a design note is named. The lna bench on their extracted netlists is given in the layout notes (Results). Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|---|
