@@ -24,7 +24,8 @@ VSS_M3 = (LEFT - 2.9, RIGHT + 2.9)
 IN_SPINE = {"INP": LEFT - 6.5, "INN": RIGHT + 6.5}
 
 # metal4 lines under each row, by bottom plate net
-LINE = {"INP": 1.0, "INN": 2.85, "VSS": 4.7}
+# inp and inn lie beside the gap lines below and above the row, so both x nets pass both inputs alike
+LINE = {"INP": 1.0, "VSS": 2.85, "INN": 4.7}
 CF_STACK = 3.75
 
 
@@ -51,10 +52,19 @@ for (row, col), (top, _) in units.items():
     gap = row if gap_net(row) == top else row - 1
     gaps.setdefault(gap, []).append((row, col))
 
+# the gaps alternate, so xn takes both end gaps beside the dummy rows and one line more than xp.
+# xp gets a full line serving no unit in the next gap, among the dummies, to see the same ground.
+spare = max(gaps) + 1
+lines = {net: sum(gap_net(gap) == net for gap in gaps) for net in X_SPINE}
+if gap_net(spare) != "XP" or lines["XN"] != lines["XP"] + 1:
+    raise SystemExit("x lines no longer match with one spare xp line")
+gaps[spare] = []
+full = [centre(0, col)[0] for col in COLUMNS[1:-1]]
+
 for gap, served in sorted(gaps.items()):
     net = gap_net(gap)
     y = gap * PITCH + SIDE / 2 + PITCH / 2
-    xs = [centre(row, col)[0] for row, col in served]
+    xs = [centre(row, col)[0] for row, col in served] or full
     if net == "XP":
         drawing.rect("TopMetal2", X_SPINE["XP"] - 1, y - 1, max(xs) + 1, y + 1)
     else:
