@@ -40,9 +40,21 @@ TopVia2 from the gap above or below. The XP lines end on a spine left of
 the array and the XN lines on a spine to the right. The dummy top plates
 are tied by TopMetal2 strips to a TopMetal1 VSS spine on each side.
 
-The bottom plates are wired on Metal4. Each row has an INP, an INN and a
-VSS line under it, and each unit drops to its own line through Via4. The
-lines end on Metal3 spines at the sides.
+The units fill rows 0 to 13, so the alternation has 15 gaps, from the gap
+under row 0 to the gap over row 13. XN takes both end gaps, one beside the
+dummy ring and one beside the dummy rows, and would have one line more
+than XP. XP therefore has a full-width line in the gap between the dummy
+rows 14 and 15, which serves no unit. Each net then has eight lines and a
+spine of the same length, and its lines run beside dummy rows for about
+two and a half row lengths.
+
+The bottom plates are wired on Metal4. Each row has an INP line at its
+foot, a VSS line in the middle and an INN line at its head, and each unit
+drops to its own line through Via4. The lines end on Metal3 spines at the
+sides. Every X line in a gap thus lies 1.4 um from the INN line of the row
+below and the INP line of the row above. The XP lines reach out to the
+left beside the INP lines, and the XN lines to the right beside the INN
+lines.
 
 The feedback bottom plates (OUTP, OUTN) go down to Metal2 through a via
 stack and leave the array upwards under a Metal3 strip on VSS, which is
@@ -76,6 +88,37 @@ The top plates are tied by TopMetal2 straps to an output trunk on each
 side. The CLD bottom plate is reached from the OUTN Metal2 line under it.
 One ptap1 at the foot of the left VSS spine ties the substrate to VSS.
 The cell is 237.6 um by 329.3 um.
+
+A common-mode input step reaches X through the input capacitors, and any
+difference between the capacitance of XP and of XN to the other nets turns
+it into a differential one. The two X nets of the extracted array are
+balanced within 0.12 fF to every net:
+
+.. list-table:: Wiring capacitance of the X nets, summed from the netlist
+   of ``signoff extract signoff/lna_caps.toml lna_caps`` (extracted layout)
+   :header-rows: 1
+
+   * - To
+     - XP, fF
+     - XN, fF
+   * - VSS
+     - 99.38
+     - 99.29
+   * - the other X
+     - 163.12
+     - 163.12
+   * - own input (INP, INN)
+     - 50.87
+     - 50.98
+   * - other input (INN, INP)
+     - 15.37
+     - 15.35
+   * - own feedback output (OUTN, OUTP)
+     - 0.494
+     - 0.494
+   * - other output (OUTP, OUTN)
+     - 0.177
+     - 0.177
 
 .. list-table:: Ports of lna_caps
    :header-rows: 1
@@ -251,14 +294,14 @@ items). The rows run on the extracted netlists.
      - fast
    * - cin_cf_ratio, XP side
      - 100 to 110
-     - 107.06
-     - 107.05
-     - 107.07
+     - 107.032
+     - 107.029
+     - 107.035
    * - cin_cf_ratio, XN side
      - 100 to 110
-     - 107.00
-     - 107.00
-     - 107.00
+     - 107.034
+     - 107.031
+     - 107.038
    * - settle_leakage at 50 C, pA
      - 0.1 or less
      - 0.011
@@ -286,7 +329,7 @@ against the feedback. Magic extracts 0.49 fF from XP to OUTN and 0.17 fF
 from XP to OUTP (XN alike). The first is the fringe of the feedback unit's
 top plate onto its own bottom plate, which every input unit also has
 (0.47 fF each), so it leaves the ratio at 107. The second comes from the
-neighbouring units and moves the ratio by 0.06 %.
+neighbouring units and moves the ratio by 0.03 %.
 
 The leakage deck holds A at 0.35 V and B at 0.34 V with SETTLE at VSS and
 reads the current out of A, at 50 C at every corner.
@@ -314,24 +357,63 @@ feedback unit.
      - 40.31
      - 40.34
    * - lna.f_high_hz
-     - 7292
+     - 7279
      - 7810
    * - feedback factor at 1 kHz
      - 1/130
      - 1/121
    * - loop gain at 1 kHz
-     - 6.86
+     - 6.85
      - 7.38
 
 Both columns are without the estimated wire loads of X and the outputs.
 The schematic column was made with ``--schematic``. The array adds about
 0.42 pF to each X, mostly as 163 fF between XP and XN (the top plates and
 TopMetal2 lines of the two halves lie side by side), which counts twice
-for a differential signal, and 77 fF to VSS. The feedback factor falls by
+for a differential signal, and 99 fF to VSS. The feedback factor falls by
 7 %, and the upper edge and the loop gain with it. Both rows still hold.
+
+.. list-table:: cmrr bench with the extracted lna_caps and settle_switch
+   (``signoff sim signoff/channel.toml cmrr --corner CORNER``, nominal with
+   ``--samples 0``)
+   :header-rows: 1
+
+   * - Run
+     - typ
+     - slow
+     - fast
+   * - nominal, dB
+     - 102.11
+     - 104.93
+     - 100.51
+   * - worst of 30 samples, dB
+     - 53.25
+     - not run
+     - not run
+   * - worst of 30 samples with ``--schematic``, dB
+     - 53.06
+     - not run
+     - not run
+
+The row asks for 50 dB or more. Both worst cases fall on sample 7 and lie
+within 0.2 dB of each other, so the spread comes from the devices' mismatch
+and not from the array's wiring.
 
 Design failures
 ---------------
+
+The first drawn ``lna_caps`` gave the cmrr bench 47.3, 48.1 and 46.4 dB at
+typ, slow and fast without mismatch (``signoff sim signoff/channel.toml
+cmrr --corner CORNER --samples 0``), against 108 to 114 dB on the
+schematic. Its extracted netlist had 101.0 fF from XN and 77.3 fF from XP
+to VSS, and 23.65 fF from XN to VSS added to the schematic gave 47.2 dB at
+typ (crossings notes, Failures). XN took both end gaps of the alternation
+beside the dummy rows and had eight lines to the seven of XP. The spare XP
+line between rows 14 and 15 brought XP to 100.9 fF to VSS against 101.0 fF
+of XN. The INN line then lay in the middle of each row, and XP had 50.9 fF
+to INP and 13.9 fF to INN against 49.3 fF and 15.3 fF of XN to INN and INP.
+Moving INN to the head of the row and VSS to the middle gave the balance in
+the table of the lna_caps section.
 
 A single 100 um square for CLP and CLN breaks the kit's largest MIM
 (MIM.g, 5625 um2). Each is split into two 70.695 um squares, whose area
@@ -408,7 +490,6 @@ schematic's sizes.
      - 40.34
    * - lna.f_high_hz
      - 7292
-     - 7810
      - 7810
 
 The ``lna_margin`` bench probes vds and vdsat of every device of its OTA and
