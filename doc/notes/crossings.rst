@@ -117,7 +117,8 @@ Results
 
 The run below is ``make crossings`` on revision 2c17aed,
 with 40 runs in 9 min 54 s of wall time and 18 CPU minutes. A dash marks a
-figure that the run did not give.
+figure that the run did not give. Its cmrr figures come from the first
+drawing of lna_caps, and Failures gives the cmrr runs on the balanced one.
 
 .. list-table:: Slow and cold (``--corner slow``, ss, 1.08 V, 20 C, wcs)
    :header-rows: 1
@@ -469,7 +470,7 @@ transistors and slow capacitors, close to the 2.05 ns of the fast corner.
 Failures
 --------
 
-CMRR below 50 dB with the drawn lna_caps
+CMRR below 50 dB with the drawn lna_caps (mended)
    Every crossing misses the cmrr row, by 2.9 to 5.5 dB. The miss is not
    special to the crossings. Without mismatch the cmrr deck gives 47.3,
    48.1 and 46.4 dB at typ, slow and fast on the extracted lna_caps, and
@@ -483,7 +484,21 @@ CMRR below 50 dB with the drawn lna_caps
    The array also has 268.9 fF from INN and 224.2 fF from INP to VSS, and
    114.1 fF from OUTN and 74.2 fF from OUTP. The X nodes of the drawn array
    must be balanced to VSS, to within a few femtofarads, to restore the
-   row with margin for mismatch.
+   row with margin for mismatch. The array was rewired for this (layout
+   notes, Design failures), and XP and XN now differ by 0.09 fF to VSS.
+   The cmrr bench at each crossing (``make build/crossings/CORNER/cmrr.log``,
+   the rule that ``make crossings`` runs) then gave, as the worst of 30
+   samples, 53.51 dB at slow, 48.66 dB at fast_low_vdd, 52.99 dB at
+   slow_mos_fast_rc and 51.53 dB at fast_mos_slow_rc.
+
+CMRR below 50 dB on mismatch at fast and hot with the low supply
+   With the balanced lna_caps, sample 7 of the cmrr bench gives 48.66 dB at
+   fast_low_vdd, and the other 29 samples 50 dB or more. The nominal run
+   gives 98.0 dB (``--samples 0``), and the schematic lna_caps gives
+   48.44 dB on the same sample (``signoff sim crossings/crossings.toml cmrr
+   --corner fast_low_vdd --schematic``). The miss therefore comes from the
+   devices' mismatch at this crossing and not from the array. Sample 7 is
+   also the worst at the other three crossings and at typ.
 
 LNA bench without an operating point with fast transistors
    At ff, 1.2 V and 37 C the lna bench's operating point fails gmin and
