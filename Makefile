@@ -33,7 +33,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 
 # extracted leaves for the channel, whose hundreds of parallel fingers slow every transient,
 # so each set of them is merged into one device with the summed junctions
-MERGED := pseudo_res hp_bias
+MERGED := pseudo_res hp_bias lna_ota level_shift
 .PHONY: extracted
 extracted: $(MERGED:%=$(BUILD)/extracted/%_merged.spice)
 
