@@ -8,13 +8,11 @@ Six leaves of the LNA core are drawn: ``lna_caps``, ``settle_switch``,
 ``pseudo_res``, ``hp_bias``, ``lna_ota`` and ``level_shift``. Each is a
 short KLayout script in ``layout/`` that places the kit's PCells (library
 SG13_dev) and draws the straps by coordinates. ``make layout`` writes
-``build/gds/CELL.gds``. The channel simulates ``lna_caps``,
-``settle_switch``, ``pseudo_res`` and ``hp_bias`` from the netlists that
-Magic extracts from these files (capacitance only). For ``pseudo_res`` and
-``hp_bias``, ``make extracted`` merges each set of parallel fingers in
+``build/gds/CELL.gds``. The channel simulates all six from the netlists
+that Magic extracts from these files (capacitance only). For
+``pseudo_res``, ``hp_bias``, ``lna_ota`` and ``level_shift``, ``make
+extracted`` merges each set of parallel fingers in
 Magic's netlist into one device (see pseudo_res in the channel).
-``lna_ota`` and ``level_shift`` pass their own configurations, but the
-channel still simulates their schematics (see Open items).
 
 lna_caps
 ~~~~~~~~
@@ -413,6 +411,11 @@ PASS). Their own rows run on the extracted netlists.
      - 171.8
      - 166.8
      - 175.6
+   * - level_shift x_level at slow, V
+     - 0.28 to 0.385 (slow)
+     - \-
+     - 0.336
+     - \-
    * - level_shift shift, V
      - none
      - 0.210
@@ -436,6 +439,9 @@ output currents for a differential input at 10 Hz. With the outputs held,
 each output current is the transconductance of one side. The schematic gives
 171.8 uS at typical and 50 C, as the layout does. The shift deck sets both
 outputs to VCM and takes VBL from a diode copy of M33 at the 0.5 uA of M32.
+Its row holds the follower output, which is the level of X, to the window
+of X at slow and 20 C (0.28 to 0.385 V), where the pair's tail and the
+element's gate sink leave the least room.
 
 The string row is three elements in series, stepped by 2 mV around 0.35 V
 with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
@@ -589,16 +595,17 @@ stripe of their own net, which left a 0.2 um notch in Metal1 under the 0.22
 um of M1.e (``make rules``). The stacks are now centred on that stripe
 (x = -18.41 um and +18.41 um).
 
-With layout keys for the extracted ``lna_ota`` and ``level_shift`` in the
-channel, ``signoff sim signoff/channel.toml lna --corner typ`` stopped at
-its X guard (XN 26.6 mV from LSP, outputs at 0.614 V and 0.586 V), although
-the extracted OTA alone is balanced to the last digit with its outputs held.
-Newton declares the operating point converged once X moves by less than
-vntol (1 uV) an iteration, which on the 48 GOhm strings can happen far from
-the solution. With vntol at 1 nV the same deck lands on XN within 2.33 mV of
-LSP with balanced outputs (0.5989 V and 0.5995 V), but its operating point
-alone takes about 5 CPU minutes. The two leaves therefore have no layout key
-in the channel yet (see Open items).
+With layout keys for Magic's own netlists of ``lna_ota`` and
+``level_shift`` in the channel, ``signoff sim signoff/channel.toml lna
+--corner typ`` stopped at its X guard (XN 26.6 mV from LSP, outputs at
+0.614 V and 0.586 V), although the extracted OTA alone is balanced to the
+last digit with its outputs held. With vntol at 1 nV the same deck landed
+within 2.33 mV, but its operating point alone took about 5 CPU minutes.
+Magic's netlist has one device a finger, 356 in ``lna_ota``. On the merged
+netlists (33 devices, as the schematic) the lna bench converges as on the
+schematic: gain 40.42 dB, upper edge 7453 Hz and X guard 1.59 mV (``signoff
+sim signoff/channel.toml lna --corner typ``, all six leaves extracted).
+
 The first ``hp_bias`` code deck gave a ratio of 1.93 at fast, on the
 schematic as well. The thin-oxide trim switches leaked about 2.7 nA each
 into the DAC when off (1.32 V, 50 C), which added to the low codes. The
@@ -627,17 +634,6 @@ it (TGO.b asks 0.27 um). The marker now starts 0.8 um below the first row.
 
 Open items
 ----------
-
-The level shift misses its row at typical and fast. The followers are
-8 um by 1 um, which puts X at 0.33 V at slow (see the LNA notes), and a
-follower of that size sits 0.21 V below its gate at typical and 0.16 V at
-fast. A W/L near 1 gives 0.25 to 0.35 V but moves X at slow below the
-pair's window, so the row or the follower must change in the design.
-
-``lna_ota`` and ``level_shift`` are simulated from their schematics in the
-channel until the lna bench's operating point converges on them within its
-time. A nodeset made from the extracted netlists (``benches/lna_nodeset.py``
-reads the schematics) is the first thing to try.
 
 The lna bench already reads ``ota_ua`` and ``follower_ua`` from the 0 V
 sources ``vota``, ``vib`` and ``vls`` in ``spice/lna.sp``, and the pair's
@@ -679,12 +675,6 @@ The ``lna_margin`` bench probes vds and vdsat of every device of its OTA and
 follower copy by name, so it fails while the channel simulates the extracted
 leaves. It has no row.
 
-The lna bench reads the gate and junction current of the element half M1
-and the replica current of M5 by device name inside ``xrp1``. Extraction
-renumbers these devices, so ``pseudo_res`` gets no layout key in the channel
-until those figures are taken another way. The settle switch's share of the
-X leakage is read from the 0 V sources ``vsp`` and ``vsn`` in ``spice/lna.sp``
-for the same reason.
 The ``lna_leakage`` bench reads if_pa and ig_over_if on the schematics of
 ``pseudo_res`` and ``lna_ota``, so these two figures do not yet follow the
 drawn element. The settle switch's share of the X leakage is read from the
