@@ -56,7 +56,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - SETTLE leaves the LNA open loop, so a 1 mV OTA offset holds the outputs at their limits for the whole settle time and words are flagged valid while the modulator is still overloaded.
      - serious
      - SETTLE shorts each X to the follower of its own feedback output (XP to LSN, XN to LSP), so the OTA settles as a follower during SETTLE.
-     - The stability bench prints the phase margin in the SETTLE state: 49.5 degrees at fast; at typical and slow its LNA operating point falls back to the transient operating point in this revision (stability bench, schematic). The start-up run with a 3-sigma OTA offset is built (make startup-offset) but has not reached its end. Both are listed in signoff/pending.
+     - The stability bench prints the phase margin in the SETTLE state, held by the project's row settle_pm (45 to 180 degrees, because a margin above 180 degrees is a loop of the wrong sign): 50.1, 50.3 and 49.5 degrees at typical, slow and fast on the schematic, 49.2 degrees at typical with every LNA leaf extracted (stability bench). The planted fault tests/faults/settle_same_side.patch ties each X to the follower of its own side and fails that row (227.8 degrees at typical). The start-up run with a 3-sigma OTA offset (1.57 mV, make startup-offset at slow) holds the differential output within 2.43 mV while SETTLE is high and its first valid word is within 0.02 mV of the settled value; only its element gates had not settled at the end of that 155 us run.
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
@@ -86,12 +86,12 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - Narrow-diode cascode bias and lv PMOS CMFB pairs leave saturation with the outputs 0.2 V above VCM.
      - serious
      - Self-cascode replica for the PMOS cascodes, NMOS CMFB pairs at the output level, low-density follower sinks.
-     - The worst saturation margin with the outputs 0.2 V either side is 21.0, 21.9 and 18.6 mV at typical, slow and fast, and 16.3 mV at fast, 1.08 V, 50 C (lna bench before the margins moved to their own lna_margin bench, LNA design notes). HD3 at 4 mV is -40.10 dB at slow. The lna_margin bench has no row yet, because its operating point at slow, 20 C did not converge within its time, and is listed in signoff/pending.
+     - The worst saturation margin with the outputs 0.2 V either side is 21.0, 21.9 and 18.6 mV at typical, slow and fast, and 16.3 mV at fast, 1.08 V, 50 C (lna bench before the margins moved to their own lna_margin bench, schematic). The lna_margin bench has no row: its first operating point at slow fails (with Newton limited to 500 iterations too), and it probes devices by name, which the extracted OTA renames. It is listed in signoff/pending (lna_margin).
    * - DR-11
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious
-     - Every LNA deck starts from benches/lna.ns, the open-loop solution written by benches/lna_nodeset.py from the SETTLE-closed one. The trim search keeps only the nodes that do not depend on the code.
-     - lna, noise, lna_thd and cmrr converge in seconds at every corner, and cmrr meets 50 dB over 30 samples at each corner (worst 55.1, 55.3 and 50.9 dB at typical, slow and fast). The stability deck at typical and slow and the trim search at slow still converge too slowly, listed in signoff/pending.
+     - Every LNA deck starts from benches/lna.ns, the open-loop solution written by benches/lna_nodeset.py from the SETTLE-closed one. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py).
+     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out.
    * - DR-12
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
@@ -105,13 +105,13 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
    * - DR-14
      - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
      - serious
-     - The PR_BIASN diode runs at the full DAC current with no capacitor. The element gates are still pulled down by a nA sink.
-     - startup bench (codes 0 and 15 in one run), now reaching its end at every corner: PR_BIASN settles in 12.8, 15.0 and 10.3 us at typical, slow and fast, but the element gates still move 36 to 61 mV over the last 20 us at code 0 at typical and slow and settle at 66.6 us at fast (start-up design notes). Listed in signoff/pending.
+     - The PR_BIASN diode runs at the full DAC current with no capacitor. The element gates start above their final level and are pulled down by the replica's nA sink alone, so the code-0 start of the start-up bench is 225 us long.
+     - startup bench (codes 0 and 15 in one run): at slow every node settles, the last at 184.4 us (integrator common modes; element gates 166 to 173 us, PR_BIASN 15.0 us), which meets the start-up row of 500 us. The plan's 30 us after EN is missed by the element gates (about 156 us at slow and 54 us at fast after EN), and at fast the integrator common modes of the code-15 start do not settle (start-up bench, schematic). Both are listed in signoff/pending (startup, bias_settle).
    * - DR-15
      - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
      - serious
      - Halves and replica have equal 0.3 um fingers.
-     - trim bench prints the untrimmed corner at code 8: 177.7 Hz at typical (11 % low) and 276.3 Hz at fast (38 % high, outside the 30 % of DR-15). hp_corner with the chosen code is met at typical (code 11, 200 to 208 Hz); at fast code 0 gives 164 to 284 Hz but one of the four supply and temperature points timed out, and the search at slow does not finish within its time. Both are listed in signoff/pending.
+     - trim bench prints the untrimmed corner at code 8: 176.5 Hz at typical (12 % low), 149.8 Hz at slow (25 % low) and 268.8 Hz at fast (34 % high, outside the 30 %) with the drawn hp_bias and pseudo_res (trim bench, extracted). hp_corner with the chosen code is met at every corner and at both ends of supply and temperature (192 to 208 Hz at typical and slow). The spread is listed in signoff/pending (trim_spread).
    * - DR-16
      - Block benches took an ideal 0.38 V VCML, and hp_bias kept a replica that drove nothing.
      - minor
@@ -121,7 +121,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - XP tied to LSP would close a positive loop during SETTLE.
      - minor
      - XP to LSN and XN to LSP in spice/lna.sp, in every guard and in the design notes.
-     - startup bench: the differential LNA output stays within 0.1 mV while SETTLE is high at every corner (start-up design notes). The 3-sigma offset run is listed in signoff/pending.
+     - startup bench: the differential LNA output stays within 0.72 mV while SETTLE is high at slow, and the 3-sigma offset run within 2.43 mV (start-up bench, schematic). The planted fault tests/faults/settle_same_side.patch, which ties XP to LSP, fails the row settle_pm.
    * - DR-18
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious

@@ -30,7 +30,7 @@ vsn XN SXN 0
 xsp SXP LSN SETTLE VSS settle_switch
 xsn SXN LSP SETTLE VSS settle_switch
 
-* estimated wire loads of the leaves not simulated from their layouts yet; lna_caps carries those of x and the outputs
+* estimated loads of the wiring between the leaves, which is not drawn; lna_caps carries those of x and the outputs
 cwlsp LSP VSS 5f
 cwlsn LSN VSS 5f
 cwmp1 MP1 VSS 1f
