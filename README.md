@@ -14,25 +14,26 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on first-cut transistors at every corner, with the decimator co-simulated in ngspice. Every figure below comes from schematic netlists and was made by `signoff sim signoff/channel.toml BENCH --corner CORNER` before lna_caps, settle_switch, pseudo_res and hp_bias were drawn, unless a design note is named. The lna bench on their extracted netlists is given in the layout notes (Results). Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision e1103fd, with the six LNA leaves extracted. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
-| Row | Figure | Limit | typ | slow | fast |
-|---|---|---|---|---|---|
-| lna_gain | lna.gain_db | 39 to 41 dB | 40.29 | 40.28 | 40.29 |
-| lna_f_high | lna.f_high_hz | 5300 Hz or more | 7844 | 7307 | 8654 |
-| hp_corner | trim.f_low_hz | 100 to 400 Hz | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out |
-| noise | noise.irn_uvrms | 6 uVrms or less | 4.33 | 4.10 | 5.25 |
-| cmrr | cmrr.cmrr_db | 50 dB or more, 30 samples | 55.1 | 55.3 | 50.9 |
-| lna_hd3 (project row) | lna_thd.at2mv_hd3_db | -55 dB or less at slow | -57.79 | -56.45 | -52.75 |
-| function_typ, function | channel.gain_db | 38 to 41 dB | 39.64 | 39.53 | 39.85 |
-| power | channel.power_uw | 70 uW or less (typ) | 45.42 | 38.71 | 52.71 |
-| startup | startup.settle_us | 500 us or less | element gates not settled at code 0 | element gates not settled at code 0 | integrator common modes not settled |
-| lna_pm, lna_cm_pm | stability.lna_*pm_deg | 60 deg, 45 deg | no operating point | no operating point | 89.6, 86.6 |
-| integrator_pm, integrator_cm_pm | stability.int_*pm_deg | 60 deg, 45 deg | 95.3, 82.0 | no figure | 96.9, 85.4 |
+| Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
+|---|---|---|---|---|---|---|---|
+| lna_gain (dB) | 39 to 41 | 40.29 | 40.28 | 40.29 | 40.42 | 40.40 | 40.43 |
+| lna_f_high (Hz) | 5300 or more | 7844 | 7307 | 8654 | 7453 | 6955 | 8246 |
+| hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 199.8 to 208.0 (code 11) | 193.0 to 208.9 (code 15) | 155.2 to 270.1 (code 0) |
+| noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.45 | 4.23 | 5.30 |
+| cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 52.35 | 52.48 | 48.24 |
+| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.87 | |
+| function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.73 | 39.59 | 39.94 |
+| power (uW) | 70 or less (typ) | 45.42 | | | 45.39 | | |
+| startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | element gates not settled | element gates not settled | 223.4 |
+| lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.02, 87.04 | 91.09, 87.47 | 89.66, 86.57 |
+| integrator_pm, integrator_cm_pm (deg) | 60, 45 or more | 95.3, 82.0 | no figure | 96.9, 85.4 | 95.28, 81.98 | 78.89, 71.74 | 96.91, 85.45 |
+| settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.24 | 49.45 | 48.67 |
 
-The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). CPU time of the heavy benches on this machine: the channel run 964, 888 and 887 CPU seconds at typical, slow and fast, the start-up run 507 to 552, the lna bench 4 to 6 minutes and the trim search up to 4 minutes a point.
+The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes).
 
-The CI run of revision 6d192c8 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1404 s of wall time, 23 minutes, and 5672 s of CPU time, 94.5 CPU minutes, and ended with SIGNOFF OPEN: 8 of the 21 rows passed (lna_gain, lna_f_high, noise, cmrr, power, function_typ, function and the project's lna_hd3) and every other failed item is listed in `signoff/pending`. In that run the channel bench took 1011, 935 and 989 CPU seconds at typical, slow and fast and the start-up bench 553 to 589.
+The CI run of revision e1103fd (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1323 s of wall time, 22 minutes, and 6487 s of CPU time, 108.1 CPU minutes, and ended with SIGNOFF OPEN for the channel, 13 of its 22 items passed, and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1002, 931 and 938 CPU seconds at typical, slow and fast and the start-up bench 640 to 712. The earlier CI run of revision 6d192c8, all schematics, took 1404 s and 94.5 CPU minutes.
 
 ## Fresh machine
 
@@ -54,6 +55,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 | Folder | Content |
 |---|---|
 | `cells/` | leaf cells as xschem schematics; `lna_caps.sch` is typed out by `lna_caps.py` |
+| `layout/` | the KLayout scripts that draw the LNA-core leaves from the kit's PCells (`make layout`, pictures by `make plots`) |
+| `scripts/` | the project's own rule checks on GDS, the finger merge of extracted netlists, and the plot of the channel's words |
 | `spice/` | hand-written SPICE levels: lna, integrator, modulator, channel |
 | `rtl/` | the decimator in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that measure their figures |
