@@ -36,7 +36,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - The thin-oxide PMOS pair can leak far more than a tenth of the element's forward current through its gates.
      - serious
      - The thin-oxide pairs leaked 14 to 51 pA at fast (operating-point runs of the pair, schematic), so the thick-oxide pair (sg13_hv_pmos) was taken with its well on its own tail. Its tail needs X at 0.385 V or less at slow, which the level-shifting followers give (X at 0.33 V at slow; LNA design notes, Input pair decision and Design).
-     - lna_leakage bench prints lna_leakage.ig_over_if at every corner.
+     - lna_leakage bench, held by the project's row x_leakage (0.1 or less): ig_over_if of 0.0021, 0.0006 and 0.0084 at typical, slow and fast on the schematics of pseudo_res and lna_ota, whose inner currents reach no port of the extracted cells (lna_leakage bench at each corner).
    * - DR-6
      - The law 8 + code gives 12.5 % steps, and a first-order two-tone estimate lands the trim two to three codes high.
      - serious

@@ -289,6 +289,17 @@ fast reads 2.3 dB worse than the row's limit, which is not yet explained.
 Design failures
 ---------------
 
+CMRR at fast with the drawn leaves (open)
+   The cmrr bench gives 48.24 dB at fast on mismatch sample 22 with every
+   LNA leaf extracted (CI run of revision e1103fd), where the schematic
+   gave 50.9 dB before. The same sample's deck run by hand with the
+   capacitors' mismatch libraries replaced by the nominal ones gives
+   82.9 dB, with the transistors' replaced instead 72.1 dB, with only the
+   thick-oxide devices mismatched 64.0 dB and with only the thin-oxide
+   ones 68.6 dB. The two kinds of mismatch therefore act together, which a
+   linear sum of two separate paths cannot do, and the path is not found
+   yet. The row is listed in signoff/pending.
+
 Gate current of an lv pair
    See the decision above.
 

@@ -272,6 +272,20 @@ the bench's run limit is 30 minutes.
 Design failures
 ---------------
 
+Element gates not settled at code 0
+   At code 0 the gates of the pseudo-resistor elements rise with T during
+   the supply ramp, to about 0.56 V at 20 us at slow, while their final
+   level is 0.18 V. Only the replica's nA sink pulls them down, so they
+   were still falling at 2.5 to 3 mV/us when EN fell at 155 us. The code-0
+   start is now 225 us long, in which the gates settled at 166 to 173 us at
+   slow with the schematic leaves (start-up bench at slow). With the drawn
+   leaves and the thick-oxide trim switches of hp_bias they still move 26
+   to 35 mV over the last 20 us at typical and slow (start-up bench in the
+   CI run of revision e1103fd, extracted LNA leaves), so the row stays
+   listed in signoff/pending. Starting the gates below their final level,
+   where the replica diode pulls them up with an exponential current, is
+   the fix not yet tried.
+
 Comment lines refused in the word file
    Once the decimator's wrapper wrote the SETTLE fall and the replay count
    into words.txt as lines starting with '#', the word reader of
