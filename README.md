@@ -14,7 +14,7 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision e1103fd, with the six LNA leaves extracted. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 940f816, with the six LNA leaves extracted. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
@@ -29,11 +29,12 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 | startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | element gates not settled | element gates not settled | 223.4 |
 | lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.02, 87.04 | 91.09, 87.47 | 89.66, 86.57 |
 | integrator_pm, integrator_cm_pm (deg) | 60, 45 or more | 95.3, 82.0 | no figure | 96.9, 85.4 | 95.28, 81.98 | 78.89, 71.74 | 96.91, 85.45 |
+| x_leakage (project row, schematics of pseudo_res and lna_ota) | 0.1 or less | | | | 0.0021 | 0.0006 | 0.0084 |
 | settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.24 | 49.45 | 48.67 |
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes).
 
-The CI run of revision e1103fd (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1323 s of wall time, 22 minutes, and 6487 s of CPU time, 108.1 CPU minutes, and ended with SIGNOFF OPEN for the channel, 13 of its 22 items passed, and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1002, 931 and 938 CPU seconds at typical, slow and fast and the start-up bench 640 to 712. The earlier CI run of revision 6d192c8, all schematics, took 1404 s and 94.5 CPU minutes.
+The CI run of revision 940f816 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1500 s of wall time, 25 minutes, and 7471 s of CPU time, 124.5 CPU minutes, and ended with SIGNOFF OPEN for the channel, 14 of its 23 items passed, and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1184, 1127 and 1112 CPU seconds at typical, slow and fast and the start-up bench 767 to 834. The earlier CI run of revision 6d192c8, all schematics, took 1404 s and 94.5 CPU minutes.
 
 ## Fresh machine
 
