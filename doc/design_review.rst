@@ -86,7 +86,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - Narrow-diode cascode bias and lv PMOS CMFB pairs leave saturation with the outputs 0.2 V above VCM.
      - serious
      - Self-cascode replica for the PMOS cascodes, NMOS CMFB pairs at the output level, low-density follower sinks.
-     - The worst saturation margin with the outputs 0.2 V either side is 21.0, 21.9 and 18.6 mV at typical, slow and fast, and 16.3 mV at fast, 1.08 V, 50 C (lna bench before the margins moved to their own lna_margin bench, schematic). The lna_margin bench has no row: its first operating point at slow fails (with Newton limited to 500 iterations too), and it probes devices by name, which the extracted OTA renames. It is listed in signoff/pending (lna_margin).
+     - The lna_margin bench finds each device by its nets and prints the margin of every source, sink, cascode, CMFB and follower device with the outputs 0.2 V either side of VCM, at each corner's own supply and temperature and at 1.08 V, 50 C. The least margin is 21.5 mV at slow and 16.3 mV at fast (both at 1.08 V, 50 C, on the top sources), and 21.9 and 18.6 mV at slow and fast on their own supply (lna_margin bench at revision 9e03005, extracted lna_ota and level_shift). Row lna_saturation (0 mV or more at slow and fast) is met.
    * - DR-11
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious

@@ -671,9 +671,9 @@ schematic's sizes.
      - 7292
      - 7810
 
-The ``lna_margin`` bench probes vds and vdsat of every device of its OTA and
-follower copy by name, so it fails while the channel simulates the extracted
-leaves. It has no row.
+The ``lna_margin`` bench finds each device of ``lna_ota`` and
+``level_shift`` by its model, gate and channel nets, so it runs on the
+extracted leaves (LNA design notes, section Saturation margin).
 
 The ``lna_leakage`` bench reads if_pa and ig_over_if on the schematics of
 ``pseudo_res`` and ``lna_ota``, so these two figures do not yet follow the

@@ -187,6 +187,164 @@ iterations, and the check at each supply and temperature starts from the
 search's solution at the chosen code. Each corner's four points now take
 15 s of wall time.
 
+Saturation margin
+-----------------
+
+Every source, sink, cascode and CMFB device of ``lna_ota``, its input pair
+and the four devices of ``level_shift`` must stay saturated with the outputs
+0.2 V either side of VCM. The lna_margin bench (``benches/lna_margin.py``)
+first solves the LNA at code 8 from the LNA nodeset and reads the level of X
+and the X guard. It then solves ``lna_ota`` and ``level_shift`` alone on the
+channel's bias, with both OTA inputs at that level, the sense inputs on the
+outputs and the outputs forced to VCM + 0.2 V and VCM - 0.2 V in both signs.
+The margin of a device is the magnitude of its vds less its vdsat, taken at
+the worse of the two signs. Each corner is run at its own supply and temperature and again at
+1.08 V and 50 C on its own process, and worst_mv is the least margin of
+both. The row lna_saturation asks for 0 mV or more at slow and fast.
+
+The extracted leaves rename their devices and merge their fingers, so the
+bench finds each device by its model, gate and channel nets (drain and
+source in either order) in the netlist that signoff gives, and fails when
+one is missing, when an operating point falls back to a transient one, when
+the X guard exceeds 5 mV or when a printed value cannot be read. Every
+operating point converged by Newton alone, and a corner takes under 10 s
+of wall time.
+
+The first lna_margin deck forced the outputs of an OTA copy beside the
+whole LNA in one ngspice run and probed the devices by their schematic
+names. At slow its first operating point fell back to a transient one with
+X 408 mV from LSN. With the copy's nodes set from the LNA nodeset and the
+outputs altered between the points of one run, the second forced operating
+point still fell back to a transient one at slow, so the forced points now
+run in fresh decks without the LNA.
+
+The table gives the margins in mV, from ``signoff sim signoff/channel.toml
+lna_margin --corner CORNER`` on branch margin at revision 9e03005, with
+``lna_ota`` and ``level_shift`` extracted (fingers merged) and ``bias_gen``
+from its schematic. Paired devices are within 0.2 mV of each other,
+and the table gives the lower one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - typ
+     - typ, 1.08 V, 50 C
+     - slow
+     - slow, 1.08 V, 50 C
+     - fast
+     - fast, 1.08 V, 50 C
+   * - M11 (tail source)
+     - 181.7
+     - 71.2
+     - 41.3
+     - 50.6
+     - 325.2
+     - 94.2
+   * - M12, M13 (input pair)
+     - 591.7
+     - 572.2
+     - 632.4
+     - 592.8
+     - 555.9
+     - 550.7
+   * - M14, M15 (sinks)
+     - 59.3
+     - 56.7
+     - 55.6
+     - 55.7
+     - 59.2
+     - 56.1
+   * - M16, M17 (NMOS cascodes)
+     - 38.4
+     - 32.6
+     - 51.8
+     - 31.8
+     - 31.4
+     - 35.0
+   * - M18, M19 (PMOS cascodes)
+     - 150.9
+     - 23.7
+     - 42.3
+     - 22.3
+     - 263.8
+     - 26.0
+   * - M20, M21 (top sources)
+     - 21.0
+     - 19.3
+     - 21.9
+     - 21.5
+     - 18.7
+     - 16.4
+   * - M22, M23 (CMFB top sources)
+     - 21.0
+     - 19.3
+     - 21.9
+     - 21.5
+     - 18.6
+     - 16.3
+   * - M24, M25 (CMFB tails)
+     - 188.4
+     - 190.0
+     - 136.3
+     - 146.8
+     - 237.0
+     - 231.1
+   * - M26, M28 (CMFB sense pairs)
+     - 247.7
+     - 128.6
+     - 134.3
+     - 125.8
+     - 367.8
+     - 136.0
+   * - M27, M29 (CMFB reference pairs)
+     - 253.7
+     - 135.5
+     - 141.0
+     - 132.9
+     - 373.2
+     - 142.7
+   * - M30, M31 (CMFB loads)
+     - 212.9
+     - 198.4
+     - 276.8
+     - 245.1
+     - 150.5
+     - 149.8
+   * - level_shift M1, M2 (followers)
+     - 518.8
+     - 387.5
+     - 459.9
+     - 427.6
+     - 584.8
+     - 350.7
+   * - level_shift M3, M4 (follower sinks)
+     - 99.2
+     - 103.5
+     - 51.4
+     - 64.9
+     - 143.0
+     - 139.5
+   * - worst_mv
+     - 21.0
+     - 19.3
+     - 21.9
+     - 21.5
+     - 18.6
+     - 16.3
+   * - X level (V)
+     - 0.387
+     - 0.393
+     - 0.331
+     - 0.355
+     - 0.436
+     - 0.428
+
+The top sources (M20 to M23) have the least margin at every point, 16.3 mV
+at fast, 1.08 V, 50 C, where the PMOS cascodes keep 26.0 mV. The figures
+equal those of the earlier combined deck on the schematic (21.0, 21.9,
+18.6 and 16.3 mV).
+
 Results
 -------
 
@@ -229,11 +387,6 @@ modulator's kT/C.
      - 190
      - 186
    * - lna
-     - sat_margin_mv (outputs 0.2 V either side of VCM)
-     - 21.0
-     - 21.9
-     - 18.6
-   * - lna
      - x_guard_mv
      - 1.89
      - 1.73
@@ -275,7 +428,7 @@ modulator's kT/C.
      - \-
 
 At fast and hot with the low supply (ff, 1.08 V, 50 C, lna bench with
-``--at vdd=1.08``) the margin is 16.3 mV, gm 182 uS, X 0.428 V and the
+``--at vdd=1.08``) gm is 182 uS, X 0.428 V and the
 loaded loop gain 29.3. The lna bench's transient point did not finish within
 30 CPU minutes at typ, so gain_db and f_high_hz are not printed, and the
 slow and fast runs were stopped in their transients to free a core. The switched-load transient of the LNA costs about 5 CPU s a
@@ -283,7 +436,7 @@ simulated microsecond. At slow the stability deck's operating point did not
 converge within 4 minutes, and the trim search reached only codes 0 to 2 in
 4 minutes at typ, because every code change moves the element chains away
 from the nodeset. The HD3 of -40 dB at 4 mV at slow shows the stage near the edge of
-its swing, where the margin is 21 mV. The 2 mV row holds at slow alone, and
+its swing, where the least saturation margin is 21.9 mV. The 2 mV row holds at slow alone, and
 fast reads 2.3 dB worse than the row's limit, which is not yet explained.
 
 Design failures
