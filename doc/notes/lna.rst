@@ -117,6 +117,83 @@ G inside the element instances xrp1 to xrp3 and xrn1 to xrn3 (for example
 ``v(xchan.xlna.xrp1.g)``). The X guard is the larger of abs(XP - LSN) and
 abs(XN - LSP), 5 mV at most.
 
+Common-mode rejection
+---------------------
+
+Cin is 107 times Cf and nothing else holds X at 1 kHz, so X carries nearly
+the whole input common mode (0.481 V for 0.5 V at the electrodes at fast).
+Each pseudo-resistor string then carries a common-mode current equal to its
+admittance times that swing, while its far end (LS) stays at the output
+common mode. The difference between the two strings' currents is integrated
+on Cf as a differential output, and the rejection is about
+omega Cin / abs(Y_P - Y_N). At 1 kHz omega Cin is 30.0 nS at fast (cap bcs)
+against a nominal string admittance of about 110 pS, so for 50 dB the two
+strings must differ by less than 95 pS. On the worst sample the mismatch of
+the OTA, the capacitors, the followers and hp_bias moves the figure by
+0.5 dB at most.
+
+An element's conductance is exponential in its source-gate voltage, which
+is the replica diode's drop (T to G) less the offset between T and the
+midpoint M. That offset comes from the thick-oxide follower M3 and diode
+M4, whose currents are the 2 nA source M6 less the 1 nA sink M7, and the
+sink current through the replica M5. An error of M7's current therefore
+enters the source-gate voltage about three times (once through M5 and twice
+through the imbalance of M3 and M4). M7 is a 1 um by 2 um thick-oxide
+NMOS at 1 nA, deep in weak inversion, so its current mismatch dominates.
+
+.. list-table:: Sample 22 at fast (cmrr deck of signoff sim on branch cmrr,
+   LNA leaves extracted, bias_gen schematic, probes in series with the strings)
+   :header-rows: 1
+
+   * - Quantity
+     - XP string (to LSN)
+     - XN string (to LSP)
+   * - element source-gate voltage, elements 1 to 3 (mV)
+     - 10.0, 14.1, 0.9
+     - 34.0, 54.7, 34.8
+   * - T less M, elements 1 to 3 (mV)
+     - 11.8, 10.5, 20.6
+     - -8.6, -25.7, -9.0
+   * - string current at 1 kHz, 0.5 V common mode (pA)
+     - 31.7
+     - 89.9
+   * - string admittance at 1 kHz (pS)
+     - 62
+     - 186
+
+The hand figure from these currents is 47.8 dB against the bench's 48.24 dB.
+
+To find the devices, each device's drawn delvto, factuo, w and l were set
+back to nominal with ngspice's alter after the draws, so that every other
+device kept its own draw. Swapping a mismatch library for the nominal one
+does not do this: it removes draws from the seeded sequence and gives every
+later device new values, which makes a different sample. The interaction
+between capacitor and transistor mismatch recorded first came from that
+reordering and not from the circuit.
+
+.. list-table:: Sample 22 at fast, devices set to nominal by alter (cmrr
+   deck of signoff sim on branch cmrr, LNA leaves extracted)
+   :header-rows: 1
+
+   * - Mismatch drawn on
+     - cmrr_db
+   * - every device
+     - 48.25
+   * - no device
+     - 73.09
+   * - every device except lna_ota, level_shift, lna_caps or hp_bias
+     - 48.23, 48.24, 48.25, 48.67
+   * - lna_ota alone, lna_caps alone
+     - 75.83, 72.66
+   * - one pseudo_res element alone (each of the six)
+     - 58.9 to 69.1
+   * - every device except M7 of the six elements
+     - 59.46
+   * - M7 of the six elements alone
+     - 50.76
+   * - element halves (M1, M2) alone, M4 alone, M3 alone, M5 alone
+     - 67.52, 66.70, 66.34, 73.03
+
 Input pair decision
 -------------------
 
@@ -290,15 +367,27 @@ Design failures
 ---------------
 
 CMRR at fast with the drawn leaves (open)
-   The cmrr bench gives 48.24 dB at fast on mismatch sample 22 with every
-   LNA leaf extracted (CI run of revision e1103fd), where the schematic
-   gave 50.9 dB before. The same sample's deck run by hand with the
-   capacitors' mismatch libraries replaced by the nominal ones gives
-   82.9 dB, with the transistors' replaced instead 72.1 dB, with only the
-   thick-oxide devices mismatched 64.0 dB and with only the thin-oxide
-   ones 68.6 dB. The two kinds of mismatch therefore act together, which a
-   linear sum of two separate paths cannot do, and the path is not found
-   yet. The row is listed in signoff/pending.
+   The cmrr bench gives 48.24 dB at fast (30 samples from 48.24 to
+   76.62 dB), 52.35 dB at typical and 52.48 dB at slow, worst on sample 22
+   at every corner (signoff sim of the cmrr bench on branch cmrr, LNA leaves
+   extracted). The cause is the current mismatch of the 1 nA gate sink M7
+   in each pseudo_res element, which made the two strings' admittances
+   differ threefold on that sample (Common-mode rejection, above). The fix
+   belongs in pseudo_res and is not drawn yet: M7 becomes 16 units of the
+   same 1 um by 2 um device, four in series in each of four parallel
+   strings, which keeps its current and its match to the PR_BIASN diode
+   and quarters its mismatch. The cmrr decks of the signoff sim runs above,
+   copied with that sink typed into the extracted pseudo_res netlist and
+   run by ngspice, give a worst of 30 samples of 57.6 dB at fast, 62.4 dB
+   at typical and 62.5 dB at slow, and the nominal string admittance at
+   1 kHz moves by 0.6, 0.9 and 3.4 % at fast, typical and slow. M6 as four
+   of its own units as well (two in series in each of two strings) gives
+   59.9 dB at fast. These figures come from hand-edited netlists, not from
+   a drawn layout, and the lna, stability, trim and start-up benches have
+   not been run with the change. The six sinks put about 190 um2 of
+   thick-oxide gate on PR_BIASN, which the start-up bench must show
+   settling. No change was tried in the other leaves, because none of their
+   mismatch moves the figure.
 
 Gate current of an lv pair
    See the decision above.
