@@ -12,7 +12,7 @@ MEASURE = """
 .control
 save v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn)
 op
-let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd])
+let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd]) + abs(@n.xlna.xrp1.xm8.nsg13_hv_nmos[ijs]) + abs(@n.xlna.xrp1.xm8.nsg13_hv_nmos[igs])
 let i_f = abs(@n.xlna.xrp1.xm5.nsg13_lv_pmos[ids])/100
 let guard = 1000*max(abs(v(xlna.xp)-v(xlna.lsn)), abs(v(xlna.xn)-v(xlna.lsp)))
 echo "leak_x = $&leak_x"

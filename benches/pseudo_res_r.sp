@@ -10,7 +10,9 @@ ibiasn vdd biasn 100n
 * both sides at the x level, a stepped by 2 mV across it
 va a 0 0.35
 vb b 0 0.35
-xdut a b vdd 0 biasp biasn pseudo_res
+* midpoint hold open, its ls side at the x level
+vls ls 0 0.35
+xdut a b ls vdd 0 biasp biasn 0 pseudo_res
 
 .control
 dc va 0.349 0.351 0.002

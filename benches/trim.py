@@ -75,9 +75,9 @@ EARLY_STEPPING = ".option itl1=500"
 
 
 # one run a code, because an operating point after altering the code bits can stall where a fresh one converges
-def search_deck(code):
+def search_deck(code, start=""):
     lines = ["trim search", lna_deck.header(temp=37, vdd=1.2), lna_deck.netlist(),
-             lna_deck.circuit(code, vdd="1.2", code_nodes=False), EARLY_STEPPING]
+             lna_deck.circuit(code, vdd="1.2", code_nodes=False), EARLY_STEPPING, start]
     lines += [".control", "save all", "op", f"wrnodev code{code}.ns", "save v(outp) v(outn)", "ac dec 40 10 100k",
               "let mag = abs(v(outp)-v(outn))", f"wrdata code{code}.txt mag", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -92,6 +92,27 @@ def start_nodesets(path):
     if not cards or not all(re.fullmatch(r"\.ic v\([^)]+\) = \S+", card) for card in cards):
         raise ValueError(f"{path}: no node levels or a garbled line")
     return "\n".join(".nodeset" + card[3:] for card in cards)
+
+
+def nearest_solved(code, corners):
+    if not corners:
+        raise ValueError(f"no solved code to start code {code} from")
+    return min(sorted(corners), key=lambda solved: abs(solved - code))
+
+
+# a code whose operating point falls back to a transient one from the lna nodeset
+# runs once more from the solution of the nearest code already measured
+def run_search(code, corners, folder):
+    try:
+        lna_deck.run(f"search{code}", search_deck(code))
+        return
+    except lna_deck.SimulationError as error:
+        if not corners:
+            raise
+        print(f"trim: {error}; searching again from a measured neighbour", file=sys.stderr)
+    neighbour = nearest_solved(code, corners)
+    start = start_nodesets(os.path.join(folder, f"code{neighbour}.ns"))
+    lna_deck.run(f"search{code}_from{neighbour}", search_deck(code, start))
 
 
 def check_deck(code, temp, vdd, start=""):
@@ -122,7 +143,7 @@ def main():
         codes = [UNTRIMMED]
         while codes:
             for each in codes:
-                lna_deck.run(f"search{each}", search_deck(each))
+                run_search(each, corners, folder)
                 corners[each] = low_corner(*read_response(os.path.join(folder, f"code{each}.txt")))
             if len(corners) == 1:
                 guess = predicted_code(corners[UNTRIMMED])

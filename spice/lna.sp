@@ -15,12 +15,13 @@ vos XP XP_OTA 0
 xcaps INP INN XP XN OUTP OUTN VSS lna_caps
 
 * pseudo-resistors, three balanced elements from each x to the opposite follower
-xrp1 XP MP1 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrp2 MP1 MP2 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrp3 MP2 LSN VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrn1 XN MN1 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrn2 MN1 MN2 VDD VSS PR_BIASP PR_BIASN pseudo_res
-xrn3 MN2 LSP VDD VSS PR_BIASP PR_BIASN pseudo_res
+* while SETTLE is high each midpoint is held at that follower, so that the replica settles with it
+xrp1 XP MP1 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrp2 MP1 MP2 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrp3 MP2 LSN LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn1 XN MN1 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn2 MN1 MN2 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn3 MN2 LSP LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
 
 * settle switches across the same pairs; xp to lsp would close a positive loop
 * each x side goes through a 0 V source, whose current is the switch's leakage into x,

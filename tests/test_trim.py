@@ -167,3 +167,28 @@ def test_check_without_a_search_solution_fails(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         trim.run_check(15, "20", "1.08", tmp_path)
     assert runs == []
+
+
+def test_nearest_solved_code_both_sides():
+    assert trim.nearest_solved(13, {8: 150.0, 12: 190.0}) == 12
+    assert trim.nearest_solved(9, {12: 190.0, 8: 150.0}) == 8
+    with pytest.raises(ValueError):
+        trim.nearest_solved(13, {})
+
+
+def test_failed_search_runs_again_from_the_nearest_code(search_solution, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim, "search_deck", lambda code, start="": f"search {code}\n{start}")
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("search14",)))
+    trim.run_search(14, {8: 150.0, 15: 210.0}, search_solution)
+    assert [name for name, _ in runs] == ["search14", "search14_from15"]
+    assert ".nodeset v(xlna.xp) = 0.331" in runs[1][1]
+
+
+def test_first_search_failing_fails(search_solution, monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim, "search_deck", lambda code, start="": f"search {code}\n{start}")
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("search8",)))
+    with pytest.raises(trim.lna_deck.SimulationError):
+        trim.run_search(8, {}, search_solution)
+    assert [name for name, _ in runs] == ["search8"]

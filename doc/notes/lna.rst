@@ -77,11 +77,22 @@ NMOS at a quarter of the sink density (VBL). The follower size puts X at
 the low output peak.
 
 Each ``pseudo_res`` element is two lv PMOS halves (0.3 um by 2 um) with
-their sources and well on the midpoint M. A thick-oxide follower copies M to
-S, a matched thick-oxide diode brings S back down to T, which equals M, and
-the replica diode M5 (100 fingers of the element half) takes G one element
-gate-source voltage below T. The chain runs at 1 nA at code 8, so the
-element sees the density of its replica whatever the signal on M.
+their sources and well on the midpoint M. A thick-oxide follower M3 copies M
+to S, a thick-oxide diode M4 of three times its width brings S back down to
+T, and the replica diode M5 (22 fingers of the element half) takes G one
+replica gate-source voltage below T. The chain runs at 1 nA at code 8, so
+the element sees a fixed fraction of its replica's density whatever the
+signal on M. M4's lower density puts T below M, and the replica runs at
+about three times the element's density, so its own drop stays above 70 mV
+at fast and it stays saturated there.
+
+The 1 nA sink M7 is four thick-oxide units of 4 um by 2 um in series, each
+four fingers of the 1 um by 2 um PR_BIASN diode finger, so it copies that
+diode at the same W/L with a quarter of the mismatch of a single finger.
+While SETTLE is high, the thick-oxide switch M8 holds M at the follower
+output of its string (LSN for the XP string, LSP for the XN string), so
+that the follower, the replica and the element gates settle during SETTLE
+from the level that M keeps afterwards.
 
 ``hp_bias`` sinks 5 nA units (12 + code of them) from the PMOS diode
 PR_BIASP, whose 100 fingers match the 2 nA element sources. A copy of the
@@ -117,6 +128,24 @@ G inside the element instances xrp1 to xrp3 and xrn1 to xrn3 (for example
 ``v(xchan.xlna.xrp1.g)``). The X guard is the larger of abs(XP - LSN) and
 abs(XN - LSP), 5 mV at most.
 
+Loaded loop gain
+----------------
+
+The lna bench reads the loop gain with integrator 1's switched load from
+the open-loop and closed-loop responses. At typical with every LNA leaf
+extracted it is 30.2 at 10 Hz and 7.08 at 1 kHz (lna bench at typical,
+extracted). The OTA's dominant pole, at about 240 Hz, sets the crossover
+that gives the 7.4 kHz upper edge, so the loop gain at 1 kHz is close to
+the upper edge over 1 kHz. With a single-pole loop T = T0 / (1 + j f / fp),
+the closed-loop gain is A T0 / (1 + T0 + j f / fp) instead of A, which is
+0.27 dB low at 10 Hz and 0.36 dB low at 1 kHz. The plan's figure of 20 for
+the loaded loop gain allows 0.42 dB (20 / 21), so the loop meets it at low
+frequency (30.2) and its cost at 1 kHz (0.36 dB) stays within that
+allowance. A loop gain of 20 at 1 kHz would need about three times the
+OTA's gain-bandwidth, and so about three times its 25.8 uA, which the
+power row of 70 uW (45.4 uW now) cannot carry, and the upper edge would
+then have to come from a separate filter.
+
 Common-mode rejection
 ---------------------
 
@@ -138,10 +167,12 @@ midpoint M. That offset comes from the thick-oxide follower M3 and diode
 M4, whose currents are the 2 nA source M6 less the 1 nA sink M7, and the
 sink current through the replica M5. An error of M7's current therefore
 enters the source-gate voltage about three times (once through M5 and twice
-through the imbalance of M3 and M4). M7 is a 1 um by 2 um thick-oxide
-NMOS at 1 nA, deep in weak inversion, so its current mismatch dominates.
+through the imbalance of M3 and M4). M7 was a single 1 um by 2 um
+thick-oxide NMOS at 1 nA, deep in weak inversion, so its current mismatch
+dominated. It is now four 4 um by 2 um units in series, which quarters
+that mismatch.
 
-.. list-table:: Sample 22 at fast (cmrr deck of signoff sim on branch cmrr,
+.. list-table:: Sample 22 at fast (cmrr deck of signoff sim with the single-finger sink,
    LNA leaves extracted, bias_gen schematic, probes in series with the strings)
    :header-rows: 1
 
@@ -172,7 +203,7 @@ between capacitor and transistor mismatch recorded first came from that
 reordering and not from the circuit.
 
 .. list-table:: Sample 22 at fast, devices set to nominal by alter (cmrr
-   deck of signoff sim on branch cmrr, LNA leaves extracted)
+   deck of signoff sim with the single-finger sink, LNA leaves extracted)
    :header-rows: 1
 
    * - Mismatch drawn on
@@ -296,7 +327,7 @@ point still fell back to a transient one at slow, so the forced points now
 run in fresh decks without the LNA.
 
 The table gives the margins in mV, from ``signoff sim signoff/channel.toml
-lna_margin --corner CORNER`` on branch margin at revision 9e03005, with
+lna_margin --corner CORNER`` at revision 9e03005, with
 ``lna_ota`` and ``level_shift`` extracted (fingers merged) and ``bias_gen``
 from its schematic. Paired devices are within 0.2 mV of each other,
 and the table gives the lower one.
@@ -519,28 +550,17 @@ fast reads 2.3 dB worse than the row's limit, which is not yet explained.
 Design failures
 ---------------
 
-CMRR at fast with the drawn leaves (open)
-   The cmrr bench gives 48.24 dB at fast (30 samples from 48.24 to
+CMRR at fast with the drawn leaves
+   The cmrr bench gave 48.24 dB at fast (30 samples from 48.24 to
    76.62 dB), 52.35 dB at typical and 52.48 dB at slow, worst on sample 22
-   at every corner (signoff sim of the cmrr bench on branch cmrr, LNA leaves
-   extracted). The cause is the current mismatch of the 1 nA gate sink M7
-   in each pseudo_res element, which made the two strings' admittances
-   differ threefold on that sample (Common-mode rejection, above). The fix
-   belongs in pseudo_res and is not drawn yet: M7 becomes 16 units of the
-   same 1 um by 2 um device, four in series in each of four parallel
-   strings, which keeps its current and its match to the PR_BIASN diode
-   and quarters its mismatch. The cmrr decks of the signoff sim runs above,
-   copied with that sink typed into the extracted pseudo_res netlist and
-   run by ngspice, give a worst of 30 samples of 57.6 dB at fast, 62.4 dB
-   at typical and 62.5 dB at slow, and the nominal string admittance at
-   1 kHz moves by 0.6, 0.9 and 3.4 % at fast, typical and slow. M6 as four
-   of its own units as well (two in series in each of two strings) gives
-   59.9 dB at fast. These figures come from hand-edited netlists, not from
-   a drawn layout, and the lna, stability, trim and start-up benches have
-   not been run with the change. The six sinks put about 190 um2 of
-   thick-oxide gate on PR_BIASN, which the start-up bench must show
-   settling. No change was tried in the other leaves, because none of their
-   mismatch moves the figure.
+   at every corner, with every LNA leaf extracted. The cause is the current
+   mismatch of the 1 nA gate sink M7 in each pseudo_res element, which made
+   the two strings' admittances differ threefold on that sample
+   (Common-mode rejection, above). M7 is now four 4 um by 2 um units in
+   series. With that sink drawn and extracted, the cmrr bench gives a worst
+   of 60.36 dB at fast (sample 12, 60.36 to 78.36 dB) (signoff sim of the
+   cmrr bench at fast, extracted LNA leaves). The 2 nA source M6 is left as
+   it was, because the sink alone clears the row.
 
 Gate current of an lv pair
    See the decision above.
@@ -573,6 +593,21 @@ Replica out of saturation at fast
    only 12 mV below its source at fast, where a diode is not saturated, and
    the untrimmed corner rose to 488 Hz at 50 C and 1.32 V. The halves are
    now 0.3 um by 2 um, which raises the density and the replica's drop.
+
+Replica out of saturation at fast, second time
+   With the replica at the element's density, its own drop (T to G) was
+   88 mV at typical, 144 mV at slow and 34 mV at fast (37 C, 1.2 V, ideal
+   code-8 bias, schematic). At 34 mV, about 1.3 U_T, a diode carries only
+   72 % of its saturated current, so G sat about 10 mV lower than a
+   saturated replica would put it, and the element conducted 38 % more than
+   at typical for the same replica current. That is the untrimmed corner of
+   268.8 Hz at fast (34 % high). M5 now has 22 fingers instead of 100 and M4
+   three times M3's width, so the replica runs at about three times the
+   element's density and drops 75 mV at fast. The string of three elements
+   then reads 14.41, 14.98 and 13.19 GOhm at typical, slow and fast (37 C,
+   same bias) against 15.85, 16.65 and 11.50 GOhm before, and the trim bench
+   gives an untrimmed corner of 169.2 Hz at slow (15 % low) and 237.7 Hz at
+   fast (19 % high) (trim bench, extracted pseudo_res and hp_bias).
 
 Conflicting nodesets
    The stability deck first set its probe nodes to 0.6 V while the nodeset

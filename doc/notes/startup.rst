@@ -273,18 +273,43 @@ Design failures
 ---------------
 
 Element gates not settled at code 0
-   At code 0 the gates of the pseudo-resistor elements rise with T during
-   the supply ramp, to about 0.56 V at 20 us at slow, while their final
-   level is 0.18 V. Only the replica's nA sink pulls them down, so they
-   were still falling at 2.5 to 3 mV/us when EN fell at 155 us. The code-0
-   start is now 225 us long, in which the gates settled at 166 to 173 us at
-   slow with the schematic leaves (start-up bench at slow). With the drawn
-   leaves and the thick-oxide trim switches of hp_bias they still move 26
-   to 35 mV over the last 20 us at typical and slow (start-up bench in the
-   CI run of revision e1103fd, extracted LNA leaves), so the row stays
-   listed in signoff/pending. Starting the gates below their final level,
-   where the replica diode pulls them up with an exponential current, is
-   the fix not yet tried.
+   During the supply ramp the midpoint M of every pseudo-resistor element
+   rose to about 0.8 V, well above X and LS (0.35 V). M is held only by the
+   element's own forward current of a few pA, and the gate capacitance of
+   its follower M3 couples it to S, which the 2 nA source pulls towards VDD
+   before the bias settles. The follower, the replica and the element gates
+   copy M, so G started near 0.6 V against its final 0.18 to 0.28 V, and the
+   whole chain fell back at the element's time constant, 100 us or more.
+   The fix was found in three attempts, each run first on a string of three
+   elements between ideal X and LS levels at code 0 (schematic pseudo_res,
+   typical and slow) and then in the start-up bench.
+
+   1. A longer code-0 start (155 us, then 225 us). The gates settled at 166
+      to 173 us at slow with the schematic leaves, but with the drawn leaves
+      and the thick-oxide trim switches of hp_bias they still moved 26 to
+      35 mV over the last 20 us at typical and slow (start-up bench in the
+      CI run of revision e1103fd), so the row was missed.
+   2. The gates pulled to VSS while SETTLE is high, so that the replica
+      diode pulls them up with an exponential current. On the string bench
+      M followed G through the element's gate capacitance when SETTLE fell,
+      and G overshot to 0.67 V at typical and 0.41 V at slow, worse than
+      before. Not taken.
+   3. M held at its string's follower output (LS) by a thick-oxide switch
+      while SETTLE is high. M then has its final level during SETTLE, and
+      the gates settle at the replica's own rate within 30 to 40 us of the
+      supply ramp. When SETTLE falls, the switch's charge moves M by about
+      35 mV, which the element restores within 30 us. In the start-up bench
+      at slow the element gates settle at 111.6 to 133.8 us and the row is
+      met with 193.4 us, and at typical with 206.3 us, in both cases set by
+      the integrator common modes (start-up bench at slow and typical,
+      extracted LNA leaves). This fix is kept.
+
+   The start-up row counts the last sample outside the 10 mV band of each
+   node. The integrator common modes vary by about 12 mV from clock to clock
+   with the bitstream, so their figure falls anywhere in the last 30 us of
+   the code-0 start (193 to 225 us at slow). The element gates at code 0
+   still miss the 30 us after EN of the hp_bias target, because the switch's
+   charge moves them again when SETTLE falls.
 
 Comment lines refused in the word file
    Once the decimator's wrapper wrote the SETTLE fall and the replay count
