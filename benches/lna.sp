@@ -11,9 +11,10 @@ vinn sn 0 dc 0 ac -0.5 sin(0 {-amp/2} {freq})
 * lna driving integrator 1's input switches
 xlna vdd 0 inp inn otap otan outp outn cm ib_lna settle biasp biasn lna
 
-* the ota output currents, from which the .ac runs solve the pair's transconductance
-vop otap outp 0
-von otan outn 0
+* the ota output currents, from which the .ac runs solve the pair's transconductance, as the drop across 1 ohm,
+* because 0 V sources in series with the outputs stalled newton at slow
+rop otap outp 1
+ron otan outn 1
 xs1p outp ap p1 p1b vdd 0 tgate
 xs2p ap acm p2 p2b vdd 0 tgate
 xcsp ap cm cap_cmim w=2.85u l=2.85u m=1
@@ -47,7 +48,7 @@ rp2b p2bs p2b 100
 .nodeset v(ap)=0.6 v(an)=0.6 v(acm)=0.6
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) vop#branch von#branch
+save v(outp) v(outn) v(sp) v(sn) v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn) v(otap) v(otan)
 op
 echo "outp_v = $&v(outp)"
 echo "outn_v = $&v(outn)"
@@ -86,7 +87,7 @@ set a10_value = "$&a10"
 * differential ota output current, x and output voltages at 10 Hz, once per drive
 let gx1 = v(xlna.xp)[0] - v(xlna.xn)[0]
 let gv1 = v(outp)[0] - v(outn)[0]
-let gi1 = i(vop)[0] - i(von)[0]
+let gi1 = (v(otap)[0] - v(outp)[0]) - (v(otan)[0] - v(outn)[0])
 
 alter @vinp[acmag]=0
 alter @vinn[acmag]=0
@@ -100,7 +101,7 @@ meas ac b5k find beta at=5k
 * the two drives give two equations in the transconductance and the output conductance
 let gx2 = v(xlna.xp)[0] - v(xlna.xn)[0]
 let gv2 = v(outp)[0] - v(outn)[0]
-let gi2 = i(vop)[0] - i(von)[0]
+let gi2 = (v(otap)[0] - v(outp)[0]) - (v(otan)[0] - v(outn)[0])
 let gm_us = 1e6*mag((ac1.gi1*gv2 - gi2*ac1.gv1)/(ac1.gx1*gv2 - gx2*ac1.gv1))
 echo "gm_pair_us = $&gm_us"
 let loop_gain = $a1k_value*b1k

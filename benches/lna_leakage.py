@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 
 import lna_deck
 
-# the replica's current and the element's gate and junction currents flow between inner nodes
-# of pseudo_res and reach no port, so this bench reads them by device name on the schematics
+# the element's gate and junction currents flow between inner nodes of pseudo_res and reach
+# no port, so this bench reads them by device name on the schematics
+# an element half at zero drain-source voltage has a conductance of its forward current over U_T
 PROBED = ("lna_ota", "pseudo_res")
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 MEASURE = """
 .control
 save v(xlna.xp) v(xlna.xn) v(xlna.lsp) v(xlna.lsn)
 op
 let leak_x = abs(@n.xlna.xota.xm12.nsg13_hv_pmos[ige]) + abs(@v.xlna.vsp[i]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[igd]) + abs(@n.xlna.xrp1.xm1.nsg13_lv_pmos[ijd]) + abs(@n.xlna.xrp1.xm8.nsg13_hv_nmos[ijs]) + abs(@n.xlna.xrp1.xm8.nsg13_hv_nmos[igs])
-let i_f = abs(@n.xlna.xrp1.xm5.nsg13_lv_pmos[ids])/100
+let i_f = @n.xlna.xrp1.xm1.nsg13_lv_pmos[gds] * {thermal_volts}
 let guard = 1000*max(abs(v(xlna.xp)-v(xlna.lsn)), abs(v(xlna.xn)-v(xlna.lsp)))
 echo "leak_x = $&leak_x"
 echo "i_f = $&i_f"
@@ -27,7 +31,13 @@ def deck():
     netlist = lna_deck.netlist()
     for cell in PROBED:
         netlist = lna_deck.schematic(netlist, cell)
-    return "\n".join(["lna leakage into x", lna_deck.header(), netlist, lna_deck.circuit(8), MEASURE])
+    try:
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise ValueError("SIGNOFF_TEMP does not give the corner's temperature")
+    thermal_volts = BOLTZMANN * kelvin / CHARGE
+    return "\n".join(["lna leakage into x", lna_deck.header(), netlist, lna_deck.circuit(8),
+                      MEASURE.replace("{thermal_volts}", f"{thermal_volts:.6e}")])
 
 
 def figures(log):

@@ -18,7 +18,7 @@ xdut a b ls vdd 0 biasp biasn 0 pseudo_res
 dc va 0.349 0.351 0.002
 let current = -i(va)
 let r_gohm = 0.002 / (current[1] - current[0]) / 1e9
-let string_gohm = 3 * r_gohm
+let string_gohm = 5 * r_gohm
 echo r_gohm = $&r_gohm
 echo string_gohm = $&string_gohm
 quit

@@ -56,6 +56,25 @@ def drift(time, value, window):
     return abs(slope) * window
 
 
+def moving_average(value, count):
+    """Mean of each sample and the count - 1 before it, fewer at the start of the table."""
+    if not 1 <= count <= len(value):
+        raise SettleError(f"cannot average over {count} of {len(value)} samples")
+    sums = np.convolve(value, np.ones(count), mode="full")[:len(value)]
+    return sums / np.minimum(np.arange(1, len(value) + 1), count)
+
+
+def parse_average(text):
+    try:
+        name, count = text.split(":")
+        count = int(count)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"average {text} is not NAME:COUNT")
+    if count < 1 or not name.isidentifier():
+        raise argparse.ArgumentTypeError(f"average {text} is not NAME:COUNT")
+    return name, count
+
+
 def settle_time(time, value, start, stop, band, window):
     """Time from start until value stays within band of its final value.
 
@@ -152,6 +171,8 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=5e-3, help="largest differential output while SETTLE is high")
     parser.add_argument("--hold-after", type=float, default=0.0, help="start of the hold check after each start")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--average", type=parse_average, action="append", default=[],
+                        help="NAME:COUNT, judge that column on its mean over COUNT samples")
     args = parser.parse_args(argv)
     if bool(args.differential) != bool(args.settle) or bool(args.settle) != bool(args.words):
         parser.error("--differential, --settle and --words go together")
@@ -162,6 +183,10 @@ def main(argv=None):
     for name in (args.differential, args.settle):
         if name and name not in columns:
             raise SettleError(f"no column {name} in {args.table}")
+    for name, count in args.average:
+        if name not in columns:
+            raise SettleError(f"no column {name} in {args.table}")
+        values[:, columns[name]] = moving_average(values[:, columns[name]], count)
     judged = [name for name in names if name not in (args.differential, args.settle)]
     words = read_words(os.path.join(folder, args.words)) if args.words else None
 

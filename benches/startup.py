@@ -240,10 +240,16 @@ def run_continued(name, text, folder, stop, params):
     return seconds, continuations
 
 
+# the integrator common modes, sampled at each rising clock edge, move by 10 to 20 mV from clock to clock
+# with the bitstream, so their settling is judged on their mean over one output word (64 clocks, 20 us)
+RIPPLE_SAMPLES = 64
+
+
 def measure(folder, segments, hold_after):
     arguments = ["startup.txt", *[f"{name}:{start},{stop}" for name, start, stop in segments],
                  "--differential", "lna_dm", "--settle", "settle_level", "--words", "words.txt",
-                 "--vdd", os.environ.get("SIGNOFF_VDD", "1.2"), "--hold-after", f"{hold_after}"]
+                 "--vdd", os.environ.get("SIGNOFF_VDD", "1.2"), "--hold-after", f"{hold_after}",
+                 "--average", f"int1_cm:{RIPPLE_SAMPLES}", "--average", f"int2_cm:{RIPPLE_SAMPLES}"]
     os.environ["SIGNOFF_DIR"] = str(folder)
     return settle.main(arguments)
 

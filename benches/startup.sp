@@ -62,7 +62,7 @@ option method=trap xmu=0.45 reltol=1e-3 xtrtol=7
 
 * the step is capped at 20 ns, because longer steps across the comparator's slow decisions
 * during the supply ramp end in 'timestep too small'
-tran 312.5n 380u 0 20n uic
+tran 312.5n 420u 0 20n uic
 write startup.raw
 
 * one sample a clock period, at the rising clock edge, so switching ripple is left out

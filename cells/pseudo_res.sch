@@ -17,7 +17,7 @@ no tunnelling into the midpoint} 600 -95 0 0 0.2 0.2 {}
 T {three times M3, so the replica runs at
 three times the element density and
 stays saturated at fast} 1120 -125 0 0 0.2 0.2 {}
-T {replica diode, 22 element fingers} 1120 -15 0 0 0.2 0.2 {}
+T {replica diode, 13 element fingers} 1120 -15 0 0 0.2 0.2 {}
 T {1 nA sink, four 4 um by 2 um units in series,
 so its mismatch is a quarter of one 1 um unit
 and it still copies the 2 um pr_biasn diode} 1120 175 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 460 -70 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg1
 C {lab_pin.sym} 540 -70 0 1 {name=l5 sig_type=std_logic lab=S}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -110 0 0 {name=M4 l=1u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 1 {name=l6 sig_type=std_logic lab=S}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 10 0 0 {name=M5 l=2u w=6.6u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 10 0 0 {name=M5 l=2u w=3.9u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l7 sig_type=std_logic lab=T}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 190 0 0 {name=M7A l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l8 sig_type=std_logic lab=VSS}

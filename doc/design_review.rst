@@ -60,8 +60,8 @@ The plan of the channel was reviewed before any design work, by reading and by h
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
-     - Three balanced elements in series per side, each with its own midpoint and level shift.
-     - lna_thd bench at slow, row lna_hd3 (-56.45 dB at 2 mV, schematic). The SNDR row waits for the model and is listed in signoff/pending.
+     - Balanced elements in series per side, each with its own midpoint and level shift: three at first, five since the replica runs at three times the element's density (LNA design notes, Distortion of the strings).
+     - lna_thd bench at slow, row lna_hd3 (-56.45 dB at 2 mV with three elements before that change, schematic; -55.14 dB with five elements, extracted pseudo_res). The SNDR row waits for the model and is listed in signoff/pending.
 
 Review of the first whole-channel run
 -------------------------------------

@@ -3,7 +3,7 @@ import sys
 from kit import Drawing, Fingers
 
 ROWS = 1
-FINGERS = 22
+FINGERS = 13
 
 
 def stripe(x, index, length):
@@ -22,7 +22,7 @@ def wire(points):
 
 drawing = Drawing("pseudo_res")
 
-# replica diode m5, one row of 22 fingers of 0.3 um by 2 um
+# replica diode m5, one row of 13 fingers of 0.3 um by 2 um
 width = FINGERS * 2.38 + 0.3
 for row in range(ROWS):
     y = 4 * row
@@ -38,7 +38,7 @@ for row in range(ROWS):
                 drawing.rect("Cont", x - 0.08, y + 0.58, x + 0.08, y + 0.74)
         else:
             drawing.rect("Metal1", x - 0.08, y - 1.2, x + 0.08, y + 0.3)
-    for x in (2, 17, 32, 47):
+    for x in [x for x in (2, 17, 32, 47) if x + 1.6 < width]:
         drawing.device("ntap1", {"w": "1u", "l": "1u"}, x, y - 2.1)
     via(-1, y - 1.05)
     via(61, y + 1.25)

@@ -14,14 +14,18 @@ vos XP XP_OTA 0
 
 xcaps INP INN XP XN OUTP OUTN VSS lna_caps
 
-* pseudo-resistors, three balanced elements from each x to the opposite follower
+* pseudo-resistors, five balanced elements from each x to the opposite follower
 * while SETTLE is high each midpoint is held at that follower, so that the replica settles with it
 xrp1 XP MP1 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
 xrp2 MP1 MP2 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
-xrp3 MP2 LSN LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrp3 MP2 MP3 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrp4 MP3 MP4 LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrp5 MP4 LSN LSN VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
 xrn1 XN MN1 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
 xrn2 MN1 MN2 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
-xrn3 MN2 LSP LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn3 MN2 MN3 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn4 MN3 MN4 LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
+xrn5 MN4 LSP LSP VDD VSS PR_BIASP PR_BIASN SETTLE pseudo_res
 
 * settle switches across the same pairs; xp to lsp would close a positive loop
 * each x side goes through a 0 V source, whose current is the switch's leakage into x,
@@ -38,4 +42,8 @@ cwmp1 MP1 VSS 1f
 cwmp2 MP2 VSS 1f
 cwmn1 MN1 VSS 1f
 cwmn2 MN2 VSS 1f
+cwmp3 MP3 VSS 1f
+cwmn3 MN3 VSS 1f
+cwmp4 MP4 VSS 1f
+cwmn4 MN4 VSS 1f
 .ends

@@ -37,10 +37,10 @@ def test_leakage_is_the_current_out_of_a(tmp_path):
     assert figures["leak_b_pa"] == pytest.approx([-0.1], rel=1e-3)
 
 
-def test_string_is_three_elements_of_the_stepped_resistance(tmp_path):
+def test_string_is_five_elements_of_the_stepped_resistance(tmp_path):
     _, figures = run("pseudo_res_r.sp", "pseudo_res_standin.sp", tmp_path)
     assert figures["r_gohm"] == pytest.approx([5], rel=1e-3)
-    assert figures["string_gohm"] == pytest.approx([15], rel=1e-3)
+    assert figures["string_gohm"] == pytest.approx([25], rel=1e-3)
 
 
 def test_code_deck_follows_twelve_plus_code(tmp_path):

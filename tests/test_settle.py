@@ -220,3 +220,45 @@ def test_segment_without_a_name_is_refused(tmp_path):
     time = np.linspace(0, 200e-6, 2001)
     write_table(tmp_path / "startup.txt", ["a"], time, [exponential(time, 0, 10e-6, 0.6)])
     assert run(tmp_path, "startup.txt", "0,200e-6").returncode != 0
+
+
+def test_moving_average_known_answer():
+    value = np.array([1.0, 3.0, 5.0, 7.0, 9.0])
+    assert settle.moving_average(value, 2) == pytest.approx([1.0, 2.0, 4.0, 6.0, 8.0])
+    assert settle.moving_average(value, 1) == pytest.approx(value)
+    with pytest.raises(settle.SettleError):
+        settle.moving_average(value, 0)
+    with pytest.raises(settle.SettleError):
+        settle.moving_average(value, 6)
+
+
+def ripple_table(folder):
+    # a common mode that settles with 5 us and then moves 15 mV up and down from clock to clock
+    time = np.arange(641) * 312.5e-9
+    ripple = 0.015 * np.where(np.arange(641) % 2, 1.0, -1.0)
+    write_table(folder / "startup.txt", ["cm"], time, [exponential(time, 0, 5e-6, 0.5) + ripple])
+
+
+def test_clock_ripple_reads_late_unless_averaged(tmp_path):
+    ripple_table(tmp_path)
+    plain = run(tmp_path, "startup.txt", "first:0,200e-6")
+    assert plain.returncode == 0
+    assert figure(plain.stdout, "first_cm_us") > 190
+    averaged = run(tmp_path, "startup.txt", "first:0,200e-6", "--average", "cm:16")
+    assert averaged.returncode == 0, averaged.stderr
+    assert figure(averaged.stdout, "first_cm_us") == pytest.approx(5 * np.log(0.5 / 10e-3) + 2.5, abs=1.5)
+
+
+def test_averaging_keeps_a_slow_ramp_unsettled(tmp_path):
+    time = np.arange(641) * 312.5e-9
+    write_table(tmp_path / "startup.txt", ["cm"], time, [0.2 + 1000.0 * time])
+    result = run(tmp_path, "startup.txt", "first:0,200e-6", "--average", "cm:16")
+    assert result.returncode != 0
+    assert "has not settled" in result.stderr
+
+
+@pytest.mark.parametrize("option", ["cm:0", "cm", "cm:x", "nothere:16"])
+def test_bad_average_fails(tmp_path, option):
+    ripple_table(tmp_path)
+    result = run(tmp_path, "startup.txt", "first:0,200e-6", "--average", option)
+    assert result.returncode != 0

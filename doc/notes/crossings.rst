@@ -105,17 +105,116 @@ startup_offset) are left out because they are long. The LNA's noise,
 lna_thd, lna_margin and bias_settle benches and the modulator deck are left
 out as well, because shorter benches above reach the same blocks.
 
-Every figure comes from the schematic, except for lna_caps and
-settle_switch, which are simulated from their extracted netlists
-(capacitance only) as in the channel's sign-off configuration. pseudo_res
-is simulated from its schematic here, while its own configuration judges
-its layout. The limits are those of the specification's rows and of the
-project's own rows, named in each table.
+The crossings configuration includes the channel's sign-off configuration,
+so the six drawn LNA leaves are simulated from their extracted netlists
+(capacitance only) and the other cells from their schematics. The limits
+are those of the specification's rows and of the project's own rows, named
+in each table. The tables after the first one come from earlier revisions,
+when every LNA leaf but lna_caps and settle_switch was a schematic.
 
 Results
 -------
 
-The run below is ``make crossings`` on revision 2c17aed,
+The first run below is ``make crossings-logs`` with five jobs on revision
+REVISION (held midpoints, replica at three times the element's density,
+stacked sink, five elements a string), in which every one of the 40 runs
+ended with exit status 0 and every row holds at every crossing.
+
+.. list-table:: All crossings, revision REVISION (LNA leaves extracted)
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - slow
+     - fast_low_vdd
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+   * - lna
+     - gain_db (39 to 41, lna_gain)
+     - 40.55
+     - 40.59
+     - 40.61
+     - 40.55
+   * - lna
+     - f_high_hz (5300 or more, lna_f_high)
+     - 6679
+     - 7511
+     - 7547
+     - 6773
+   * - lna
+     - x_guard_mv, loop_gain_dc, loop_gain (1 kHz)
+     - 1.26, 30.1, 6.51
+     - 2.56, 27.6, 7.32
+     - 1.25, 29.0, 7.41
+     - 3.79, 30.8, 6.59
+   * - trim
+     - untrimmed_hz, code, f_low_hz (100 to 400, hp_corner)
+     - 173.2, 11, 203.8
+     - 237.9, 5, 203.4
+     - 211.4, 7, 201.4
+     - 194.8, 9, 203.8
+   * - cmrr
+     - cmrr_db, worst of 30 (50 or more, cmrr)
+     - 62.55
+     - 62.41
+     - 62.31
+     - 63.85
+   * - stability
+     - lna_pm, lna_cm_pm (60, 45 or more)
+     - 91.7, 87.5
+     - 91.9, 86.8
+     - 92.1, 86.8
+     - 91.5, 87.3
+   * - stability
+     - int_pm, int_cm_pm (60, 45 or more)
+     - 78.9, 71.7
+     - 96.2, 84.0
+     - 93.1, 79.7
+     - 95.6, 83.3
+   * - stability
+     - settle_pm (45 to 180, settle_pm)
+     - 49.3
+     - 47.3
+     - 48.3
+     - 49.8
+   * - bias_gen
+     - ib_lna_ua, ib_hp_ua, idd_ua
+     - 0.999, 0.1001, 4.08
+     - 1.035, 0.1036, 4.22
+     - 1.005, 0.1006, 4.10
+     - 1.038, 0.1040, 4.23
+   * - clock_gen
+     - nonoverlap_ns, delay_ns
+     - 3.30, 2.79
+     - 2.55, 1.64
+     - 2.87, 2.10
+     - 2.16, 1.54
+   * - comparator
+     - resolve_ns
+     - 1.53
+     - 0.61
+     - 1.28
+     - 0.59
+   * - pseudo_res_r
+     - string_gohm (8 to 32, string_resistance)
+     - 14.14
+     - 13.83
+     - 14.91
+     - 13.76
+   * - caps_ratio
+     - ratio
+     - 107.03
+     - 107.03 to 107.04
+     - 107.03 to 107.04
+     - 107.03
+   * - settle_leak
+     - leak_a_pa, leak_b_pa
+     - 0.0017, 0.0015
+     - 0.047, 0.039
+     - 0.0023, 0.0021
+     - 0.040, 0.035
+
+The next run is ``make crossings`` on revision 2c17aed,
 with 40 runs in 9 min 54 s of wall time and 18 CPU minutes. A dash marks a
 figure that the run did not give. Its cmrr figures come from the first
 drawing of lna_caps, and Failures gives the cmrr runs on the balanced one.
@@ -500,7 +599,7 @@ CMRR below 50 dB on mismatch at fast and hot with the low supply
    devices' mismatch at this crossing and not from the array. Sample 7 is
    also the worst at the other three crossings and at typ.
 
-LNA bench without an operating point with fast transistors
+LNA bench without an operating point with fast transistors (mended)
    At ff, 1.2 V and 37 C the lna bench's operating point fails gmin and
    source stepping and falls back to ngspice's transient operating point,
    which leaves XP at 87 mV and 611 mV from LSN, the second DC solution of
@@ -516,7 +615,10 @@ LNA bench without an operating point with fast transistors
    with extracted lna_caps and settle_switch). Neither 500
    Newton iterations before gmin stepping nor leaving out the nodeset
    helped. The failure is in the testbench's switched load at the operating
-   point, not in the LNA, and the lna bench is left unchanged here.
+   point, not in the LNA, and the lna bench was left unchanged then. The
+   bench's 0 V sources in series with the OTA outputs were the part that
+   stalled Newton. They are now 1 ohm resistors, and the lna bench
+   converges at every crossing (first table above).
 
 Trim check from a solution at another temperature (mended)
    At slow, 20 C and 1.08 V the trim check's operating point, started from

@@ -166,16 +166,21 @@ channel and a ptap1 beside it. A is the left diffusion, B the right one.
 pseudo_res
 ~~~~~~~~~~
 
-The replica diode M5 is drawn as four rows of 25 fingers (0.3 um by 2 um),
-each row with its gates joined by a poly bar over the diffusion, G on a
-Metal1 rail above and T on a rail below. Four ntap1 under each T rail tie
-the well to T and keep every P+ region within LU.a's 20 um of a tie. The
-element (M1, M2) is one two-finger PCell whose middle diffusion is M, so
-A and B are the outer diffusions, and it sits above the replica in the same
-orientation. The level shift follows on the right: M6 in a well on VDD,
-M3 and M4 in a thick-oxide well on S, and the gate sink M7 with the
-substrate tie. G, T, M, S and VSS run on Metal2. Every port is labelled on
-Metal1. The cell is 62.4 um by 28.3 um.
+The replica diode M5 is drawn as one row of 13 fingers (0.3 um by 2 um),
+with its gates joined by a poly bar over the diffusion, G on a Metal1 rail
+above and T on a rail below. Two ntap1 under the T rail tie the well to T
+and keep every P+ region within LU.a's 20 um of a tie. The element (M1, M2)
+is one two-finger PCell whose middle diffusion is M, so A and B are the
+outer diffusions, and it sits above the replica in the same orientation.
+The hold switch M8 is a thick-oxide NMOS to the right of the element, with
+a substrate tie of its own, M on its left diffusion and the LS port on its
+right. The level shift follows: M6 in a well on VDD, M3 and the
+three-finger M4 in a thick-oxide well on S, and the gate sink M7 as four
+four-finger units in a row, each unit's upper rail joined on Metal2 to the
+next unit's lower rail, with their gates on a Metal2 bus. Three ptap1 under
+the sink row, joined on Metal1, tie the substrate to VSS. G, T, M, S, the
+sink's inner nodes and VSS run on Metal2. Every port is labelled on Metal1.
+The cell is 80.0 um by 28.3 um.
 
 The element's fingers lie 7.7 um above the replica's top row, so that a
 gradient or an orientation-dependent offset moves both alike.
@@ -443,7 +448,7 @@ Its row holds the follower output, which is the level of X, to the window
 of X at slow and 20 C (0.28 to 0.385 V), where the pair's tail and the
 element's gate sink leave the least room.
 
-The string row is three elements in series, stepped by 2 mV around 0.35 V
+The string row is five elements in series, as in ``spice/lna.sp``, stepped by 2 mV around 0.35 V
 with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
 Its limits are the 100 to 400 Hz of the high-pass corner with one 49.6 fF
 feedback unit.

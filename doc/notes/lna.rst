@@ -13,7 +13,7 @@ loop.
 The outputs sit at VCM (0.6 V), and the OTA inputs sit lower, where the
 thick-oxide input pair keeps its tail saturated. The two levels are split in
 the DC path alone by ``level_shift``, two lv NMOS source followers that give
-LSP from OUTP and LSN from OUTN. Three balanced ``pseudo_res`` elements in
+LSP from OUTP and LSN from OUTN. Five balanced ``pseudo_res`` elements in
 series run from XP to LSN and from XN to LSP, and an NMOS ``settle_switch``
 ties the same pairs while SETTLE is high. XP drives OUTN through the
 inversion of the OTA, so its feedback capacitor goes to OUTN and its string
@@ -79,7 +79,7 @@ the low output peak.
 Each ``pseudo_res`` element is two lv PMOS halves (0.3 um by 2 um) with
 their sources and well on the midpoint M. A thick-oxide follower M3 copies M
 to S, a thick-oxide diode M4 of three times its width brings S back down to
-T, and the replica diode M5 (22 fingers of the element half) takes G one
+T, and the replica diode M5 (13 fingers of the element half) takes G one
 replica gate-source voltage below T. The chain runs at 1 nA at code 8, so
 the element sees a fixed fraction of its replica's density whatever the
 signal on M. M4's lower density puts T below M, and the replica runs at
@@ -601,13 +601,42 @@ Replica out of saturation at fast, second time
    72 % of its saturated current, so G sat about 10 mV lower than a
    saturated replica would put it, and the element conducted 38 % more than
    at typical for the same replica current. That is the untrimmed corner of
-   268.8 Hz at fast (34 % high). M5 now has 22 fingers instead of 100 and M4
-   three times M3's width, so the replica runs at about three times the
-   element's density and drops 75 mV at fast. The string of three elements
-   then reads 14.41, 14.98 and 13.19 GOhm at typical, slow and fast (37 C,
-   same bias) against 15.85, 16.65 and 11.50 GOhm before, and the trim bench
-   gives an untrimmed corner of 169.2 Hz at slow (15 % low) and 237.7 Hz at
-   fast (19 % high) (trim bench, extracted pseudo_res and hp_bias).
+   268.8 Hz at fast (34 % high). M4 is now three times M3's width, so the
+   replica runs at about three times the element's density and drops 75 mV
+   at fast, and M5 has fewer fingers (13 with five elements a string) to
+   keep the string's conductance. For three elements and 22 fingers, the
+   string read 14.41, 14.98 and 13.19 GOhm at typical, slow and fast (37 C,
+   same bias) against 15.85, 16.65 and 11.50 GOhm before.
+
+Distortion of the strings
+   With the replica change the untrimmed corner at slow rose from 150 to
+   169 Hz, and the lna_thd bench at slow gave HD3 of -53.92 dB at 2 mV
+   against the row's -55 dB (three elements, extracted pseudo_res). The HD3
+   at 2 mV scales with the strings' conductance: at slow, code 0 gives
+   -60.87 dB and code 15 -51.56 dB (the same deck with the code bits
+   altered). Four elements a string with 16 replica fingers gave -54.82 dB,
+   and five with 13 fingers gave -55.14 dB, which meets the row (lna_thd
+   bench at slow, extracted pseudo_res). A string's own cubic term falls
+   with the square of the element count, so the small gain shows that most
+   of the HD3 at 2 mV comes through the strings from elsewhere, such as the
+   curvature of the followers, and it grows with the corner. At 4 mV HD3 is
+   -38.6 dB, where the OTA output leaves its swing.
+
+Nodeset sweep from SETTLE closed to open
+   benches/lna_nodeset.py swept SETTLE from closed to open and wrote the
+   open solution. With five elements a string and their hold switches, a
+   point of the sweep fell back to a transient one at any step size tried
+   (0.108 and 0.036 V). The nodeset is now the solution with SETTLE closed,
+   where X equals its follower output, which the open circuit keeps within
+   the X guard. Every LNA deck starts from it with SETTLE open.
+
+LNA operating point behind 0 V output sources
+   The lna bench reads the OTA output currents for the pair's
+   transconductance. With 0 V sources in series with the OTA outputs, its
+   operating point at slow fell back to a transient one with X at 0.11 V and
+   the outputs at 0.73 V once pseudo_res had its hold switch and stacked
+   sink, even from the settle-closed solution. The currents are now read as
+   the drop across 1 ohm, and the operating point converges at once.
 
 Conflicting nodesets
    The stability deck first set its probe nodes to 0.6 V while the nodeset

@@ -72,7 +72,13 @@ the node drifts by less than the 10 mV band over that window, taken from a
 least-squares slope. A node that still drifts fails the bench, whatever its
 settling time. Otherwise its settling time is the last sample outside the band
 around the final value, counted from the start of the supply ramp or from EN
-rising. The bench prints one figure a node and a start
+rising. The integrator common modes are judged on their mean over 16 clock
+periods (5 us), because their value at the clock edge moves by 10 to 20 mV
+from clock to clock with the bitstream. Without that mean, the code-15 start
+at fast failed with a least-squares drift of 15.6 mV over its last 20 us
+while the common mode only scattered about a constant level, and the
+code-0 figure at slow fell anywhere from 193 to 225 us from one run to the
+next. The bench prints one figure a node and a start
 (``startup.code0_pr_biasn_us`` for example) and ``startup.settle_us`` as the
 worst of them.
 
@@ -304,12 +310,8 @@ Element gates not settled at code 0
       the integrator common modes (start-up bench at slow and typical,
       extracted LNA leaves). This fix is kept.
 
-   The start-up row counts the last sample outside the 10 mV band of each
-   node. The integrator common modes vary by about 12 mV from clock to clock
-   with the bitstream, so their figure falls anywhere in the last 30 us of
-   the code-0 start (193 to 225 us at slow). The element gates at code 0
-   still miss the 30 us after EN of the hp_bias target, because the switch's
-   charge moves them again when SETTLE falls.
+   The element gates at code 0 still miss the 30 us after EN of the hp_bias
+   target, because the switch's charge moves them again when SETTLE falls.
 
 Comment lines refused in the word file
    Once the decimator's wrapper wrote the SETTLE fall and the replay count
