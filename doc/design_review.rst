@@ -56,7 +56,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - SETTLE leaves the LNA open loop, so a 1 mV OTA offset holds the outputs at their limits for the whole settle time and words are flagged valid while the modulator is still overloaded.
      - serious
      - SETTLE shorts each X to the follower of its own feedback output (XP to LSN, XN to LSP), so the OTA settles as a follower during SETTLE.
-     - The stability bench prints the phase margin in the SETTLE state, held by the project's row settle_pm (45 to 180 degrees, because a margin above 180 degrees is a loop of the wrong sign): 50.1, 50.3 and 49.5 degrees at typical, slow and fast on the schematic, 49.2 degrees at typical with every LNA leaf extracted (stability bench). The planted fault tests/faults/settle_same_side.patch ties each X to the follower of its own side and fails that row (227.8 degrees at typical). The start-up run with a 3-sigma OTA offset (1.57 mV, make startup-offset at slow) holds the differential output within 2.43 mV while SETTLE is high and its first valid word is within 0.02 mV of the settled value; only its element gates had not settled at the end of that 155 us run.
+     - The stability bench prints the phase margin in the SETTLE state, held by the project's row settle_pm (45 to 180 degrees, because a margin above 180 degrees is a loop of the wrong sign): 50.1, 50.3 and 49.5 degrees at typical, slow and fast on the schematic, 49.2 degrees at typical with every LNA leaf extracted (stability bench). The planted fault tests/faults/settle_same_side.patch ties each X to the follower of its own side and fails that row (227.8 degrees at typical). The start-up run with a 3-sigma OTA offset (1.57 mV, make startup-offset at slow, extracted LNA leaves) holds the differential output within 2.94 mV while SETTLE is high, its first valid word is within 0.06 mV of the settled value, and every node settles by 145.6 us.
    * - R-2
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
@@ -106,7 +106,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
      - serious
      - The PR_BIASN diode runs at the full DAC current with no capacitor. The element midpoint M floated up with the follower's source during the supply ramp and dragged the gates with it, so each element now has a thick-oxide switch that holds M at its string's follower output while SETTLE is high, and the replica settles during SETTLE.
-     - startup bench (codes 0 and 15 in one run): the element gates settle at 111 to 134 us at slow and the row is met (Start-up design notes, Design failures, for the three attempts and the figures of each corner). The plan's 30 us after EN is still missed by the element gates at code 0, because the switch's charge moves them when SETTLE falls; this is listed in signoff/pending (bias_settle).
+     - startup bench (codes 0 and 15 in one run): the element gates settle at code 0 by 145.6 us at slow and 155.6 us at fast, and the row is met with 145.6 and 170.9 us (start-up bench, extracted LNA leaves; Start-up design notes, Design failures, for the three attempts). The plan's 30 us after EN is still missed by the element gates at code 0, because the switch's charge moves them when SETTLE falls; this is listed in signoff/pending (bias_settle).
    * - DR-15
      - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
      - serious
@@ -121,7 +121,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - XP tied to LSP would close a positive loop during SETTLE.
      - minor
      - XP to LSN and XN to LSP in spice/lna.sp, in every guard and in the design notes.
-     - startup bench: the differential LNA output stays within 0.72 mV while SETTLE is high at slow, and the 3-sigma offset run within 2.43 mV (start-up bench, schematic). The planted fault tests/faults/settle_same_side.patch, which ties XP to LSP, fails the row settle_pm.
+     - startup bench: the differential LNA output stays within 0.76 mV while SETTLE is high at slow, and the 3-sigma offset run within 2.94 mV with its first valid word 0.06 mV from the settled value (start-up bench and make startup-offset at slow, extracted LNA leaves). The hold switches tie each element midpoint to the follower of its own string, LSN for the XP string and LSP for the XN string. The planted fault tests/faults/settle_same_side.patch, which ties XP to LSP, fails the row settle_pm.
    * - DR-18
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious

@@ -116,11 +116,11 @@ Results
 -------
 
 The first run below is ``make crossings-logs`` with five jobs on revision
-REVISION (held midpoints, replica at three times the element's density,
+15e4ae9 (held midpoints, replica at three times the element's density,
 stacked sink, five elements a string), in which every one of the 40 runs
 ended with exit status 0 and every row holds at every crossing.
 
-.. list-table:: All crossings, revision REVISION (LNA leaves extracted)
+.. list-table:: All crossings, revision 15e4ae9 (LNA leaves extracted)
    :header-rows: 1
 
    * - Bench

@@ -21,24 +21,24 @@ references, VCM and IBIAS ramp with the supply.
      - VDD, VREFP, VREFN, VCM and IBIAS ramp from zero, EN follows VDD, code 0
    * - 10.5
      - rst_n of the decimator is released
-   * - 90.7
+   * - 90.3
      - SETTLE falls, 256 clocks later
-   * - 150.7
+   * - 150.5
      - first valid word, three words after SETTLE falls
-   * - 155
+   * - 225
      - EN falls, which ends the first start
-   * - 158
+   * - 228
      - TRIM steps from code 0 to code 15 while EN is low
-   * - 165
+   * - 235
      - EN rises, which begins the second start
-   * - 245
+   * - 315
      - SETTLE falls
-   * - 305
+   * - 375.2
      - first valid word
-   * - 310
+   * - 420
      - end of the run
 
-The offset run stops at 155 us, after its first start.
+The offset run stops after its first start.
 
 .. list-table:: Probed nodes
    :header-rows: 1
@@ -106,6 +106,57 @@ others, and its figures carry the prefix ``offset_``.
 
 Results
 -------
+
+The figures below are from the current design, in which each element
+midpoint is held at its follower while SETTLE is high (Design failures,
+Element gates not settled at code 0), with five elements a string, and from
+a 420 us run whose code-15 start lasts 185 us (``signoff sim
+signoff/channel.toml startup --corner CORNER`` on revision 15e4ae9 with the
+longer run, extracted LNA leaves). Times count from the start of the supply
+ramp for code 0 and from EN rising for code 15.
+
+.. list-table:: Start-up bench, current design
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - CPU seconds, continuations
+     - 963, 2
+     - 970, 0
+   * - PR_BIASN in the band, code 0 and code 15
+     - 22.2 us, 5.0 us
+     - 14.7 us, 3.8 us
+   * - element gates G, code 0
+     - 101.9 to 145.6 us
+     - 112.2 to 155.6 us
+   * - element gates G, code 15
+     - 85.3 to 105.6 us
+     - 90.3 to 111.3 us
+   * - integrator common modes (mean over 64 clocks), code 0 and code 15
+     - 28.8 us, 19.7 us
+     - 170.9 us, 96.3 us
+   * - SETTLE falls, first valid word (code 0)
+     - 90.3 us, 150.5 us
+     - 90.3 us, 150.5 us
+   * - largest differential output while SETTLE is high, code 0
+     - 0.76 mV
+     - 1.05 mV
+   * - differential output at the first valid word, from its final value, code 0
+     - 0.044 mV
+     - 0.195 mV
+   * - startup.settle_us (500 us or less)
+     - 145.6 us
+     - 170.9 us
+
+The offset run at slow (``make startup-offset``, 1.57 mV, same revision)
+holds the differential output within 2.94 mV while SETTLE is high, gives
+its first valid word 0.06 mV from the settled value and settles by
+145.6 us. The typical corner of this design is first run in CI.
+
+The tables that follow are from earlier designs, in which the element
+gates did not settle at code 0.
+
 
 Every figure below is from the schematic netlists of the level-shifted LNA
 and the rest of the channel. Times count from the start of the supply ramp
