@@ -96,7 +96,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
      - The remaining 'timestep too small' stops were traced to Newton iterates of the kit's PSP models that diverge at the latches' regeneration and leave NaN, from which ngspice retries every smaller step. The channel and start-up benches continue after each stop from the saved state two clock periods earlier, with the co-simulated decimator replaying its inputs, and run damped trapezoidal integration at reltol 1e-3, which gives the gain within 0.003 dB of gear at reltol 1e-4 at a third of the cost (simulation time notes, Cause of the stops, Continuation after a stop).
-     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted, within the 20 CPU minutes at slow. .ci/run prints its wall time and total CPU time, and the README records both: 1500 s and 124.5 CPU minutes in the CI run of revision 940f816.
+     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted and three elements a string (CI run of revision 940f816), within the 20 CPU minutes at slow. With five elements a string, hold switches and stacked sinks it takes 1504, 1474 and 1565 CPU seconds (CI run of revision 5132172), above the 20 minutes, which is listed in signoff/pending (cpu_budget). .ci/run prints its wall time and total CPU time, and the README records both: 1775 s and 157.6 CPU minutes in the CI run of revision 5132172.
    * - DR-13
      - The channel gain was fitted over 0.85 periods on a decaying high-pass transient.
      - serious

@@ -265,3 +265,16 @@ seconds, at fast seven runs and 887 CPU seconds, within the 20 CPU minutes that 
 allows at slow (channel bench, signoff sim, schematic). The same continued bench under gear
 at reltol 1e-4 took 2719 CPU seconds at typical and gave the same gain within 0.003 dB
 (whole-channel design notes, Runs of the testbench).
+
+Cost of the longer strings
+--------------------------
+
+Each string now has five pseudo-resistor elements, and each element carries a
+hold switch and a sink of four stacked units, so the LNA holds ten elements
+of eleven devices each where it held six of seven. In the CI run of revision
+5132172 the channel bench took 1504, 1474 and 1565 CPU seconds at typical,
+slow and fast, against 1184, 1127 and 1112 in the CI run of revision
+940f816, and the start-up bench 1109 to 1187 CPU seconds for its 420 us
+against 767 to 834 for 380 us. The channel run at slow therefore exceeds the
+plan's 20 CPU minutes, and the whole CI run took 157.6 of its 180 CPU
+minutes. This is listed in signoff/pending (cpu_budget).

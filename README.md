@@ -14,27 +14,28 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 940f816, with the six LNA leaves extracted. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 5132172, with the six LNA leaves extracted, each pseudo-resistor midpoint held at its follower while SETTLE is high, the replica at three times the element's density and five elements a string. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
-| lna_gain (dB) | 39 to 41 | 40.29 | 40.28 | 40.29 | 40.42 | 40.40 | 40.43 |
-| lna_f_high (Hz) | 5300 or more | 7844 | 7307 | 8654 | 7453 | 6955 | 8246 |
-| hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 199.8 to 208.0 (code 11) | 193.0 to 208.9 (code 15) | 155.2 to 270.1 (code 0) |
-| noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.45 | 4.23 | 5.30 |
-| cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 52.35 | 52.48 | 48.24 |
-| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.87 | |
-| function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.73 | 39.59 | 39.94 |
-| power (uW) | 70 or less (typ) | 45.42 | | | 45.39 | | |
-| startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | element gates not settled | element gates not settled | 223.4 |
-| lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.02, 87.04 | 91.09, 87.47 | 89.66, 86.57 |
+| lna_gain (dB) | 39 to 41 | 40.29 | 40.28 | 40.29 | 40.57 | 40.55 | 40.61 |
+| lna_f_high (Hz) | 5300 or more | 7844 | 7307 | 8654 | 7128 | 6679 | 7669 |
+| hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 191.2 to 211.6 (code 8) | 189.3 to 208.7 (code 11) | 203.4 to 213.0 (code 5) |
+| noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.60 | 4.36 | 4.94 |
+| cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 63.11 | 62.55 | 62.68 |
+| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.14 | |
+| function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.75 | 39.67 | 39.97 |
+| power (uW) | 70 or less (typ) | 45.42 | | | 45.40 | | |
+| startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | 153.1 | 145.6 | 170.9 |
+| lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.78, 87.04 | 91.72, 87.47 | 91.82, 86.57 |
 | integrator_pm, integrator_cm_pm (deg) | 60, 45 or more | 95.3, 82.0 | no figure | 96.9, 85.4 | 95.28, 81.98 | 78.89, 71.74 | 96.91, 85.45 |
-| x_leakage (project row, schematics of pseudo_res and lna_ota) | 0.1 or less | | | | 0.0021 | 0.0006 | 0.0084 |
-| settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.24 | 49.45 | 48.67 |
+| x_leakage (project row, schematics of pseudo_res and lna_ota) | 0.1 or less | | | | 0.0012 | 0.0004 | 0.0041 |
+| lna_saturation (mV, project row, also at 1.08 V and 50 C) | 0 or more at slow and fast | | | | | 21.5 | 16.3 |
+| settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.09 | 49.32 | 48.50 |
 
-The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes).
+The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row holds on revision 15e4ae9.
 
-The CI run of revision 940f816 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1500 s of wall time, 25 minutes, and 7471 s of CPU time, 124.5 CPU minutes, and ended with SIGNOFF OPEN for the channel, 14 of its 23 items passed, and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1184, 1127 and 1112 CPU seconds at typical, slow and fast and the start-up bench 767 to 834. The earlier CI run of revision 6d192c8, all schematics, took 1404 s and 94.5 CPU minutes.
+The CI run of revision 5132172 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1775 s of wall time, 30 minutes, and 9454 s of CPU time, 157.6 CPU minutes, and ended with SIGNOFF OPEN for the channel, 17 of its 24 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1504, 1474 and 1565 CPU seconds at typical, slow and fast and the start-up bench 1109 to 1187, so the channel run at slow no longer fits the 20 CPU minutes of the plan (signoff/pending, cpu_budget). The earlier CI run of revision 940f816 took 1500 s and 124.5 CPU minutes with three elements a string, and the run of revision 6d192c8, all schematics, 1404 s and 94.5 CPU minutes.
 
 ## Fresh machine
 
