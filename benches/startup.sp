@@ -76,9 +76,13 @@ let pr_biasn = v(xchan.pr_biasn)
 let g_rp1 = v(xchan.xlna.xrp1.g)
 let g_rp2 = v(xchan.xlna.xrp2.g)
 let g_rp3 = v(xchan.xlna.xrp3.g)
+let g_rp4 = v(xchan.xlna.xrp4.g)
+let g_rp5 = v(xchan.xlna.xrp5.g)
 let g_rn1 = v(xchan.xlna.xrn1.g)
 let g_rn2 = v(xchan.xlna.xrn2.g)
 let g_rn3 = v(xchan.xlna.xrn3.g)
+let g_rn4 = v(xchan.xlna.xrn4.g)
+let g_rn5 = v(xchan.xlna.xrn5.g)
 let lna_cm = (v(xchan.outp) + v(xchan.outn)) / 2
 let lna_dm = v(xchan.outp) - v(xchan.outn)
 let int1_cm = (v(xchan.xmod.out1p) + v(xchan.xmod.out1n)) / 2
@@ -90,6 +94,6 @@ let ib_int2 = v(xchan.ib_int2)
 let settle_level = v(settle)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt xp xn lsp lsn pr_biasp pr_biasn g_rp1 g_rp2 g_rp3 g_rn1 g_rn2 g_rn3 lna_cm lna_dm int1_cm int2_cm ib_lna ib_hp ib_int1 ib_int2 settle_level
+wrdata startup.txt xp xn lsp lsn pr_biasp pr_biasn g_rp1 g_rp2 g_rp3 g_rp4 g_rp5 g_rn1 g_rn2 g_rn3 g_rn4 g_rn5 lna_cm lna_dm int1_cm int2_cm ib_lna ib_hp ib_int1 ib_int2 settle_level
 .endc
 .end

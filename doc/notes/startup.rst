@@ -51,8 +51,8 @@ The offset run stops after its first start.
      - ``xchan.xlna.lsp``, ``xchan.xlna.lsn``
    * - pr_biasp, pr_biasn
      - ``xchan.pr_biasp``, ``xchan.pr_biasn``
-   * - g_rp1 to g_rn3
-     - gate G of each element, ``xchan.xlna.xrp1.g`` to ``xchan.xlna.xrn3.g``
+   * - g_rp1 to g_rn5
+     - gate G of each element, ``xchan.xlna.xrp1.g`` to ``xchan.xlna.xrn5.g``
    * - lna_cm, lna_dm
      - mean and difference of ``xchan.outp`` and ``xchan.outn``
    * - int1_cm, int2_cm
@@ -352,14 +352,17 @@ Element gates not settled at code 0
       and G overshot to 0.67 V at typical and 0.41 V at slow, worse than
       before. Not taken.
    3. M held at its string's follower output (LS) by a thick-oxide switch
-      while SETTLE is high. M then has its final level during SETTLE, and
+      while SETTLE is high (the string bench is a deck run by hand and not
+      committed). M then has its final level during SETTLE, and
       the gates settle at the replica's own rate within 30 to 40 us of the
       supply ramp. When SETTLE falls, the switch's charge moves M by about
       35 mV, which the element restores within 30 us. In the start-up bench
-      at slow the element gates settle at 111.6 to 133.8 us and the row is
-      met with 193.4 us, and at typical with 206.3 us, in both cases set by
-      the integrator common modes (start-up bench at slow and typical,
-      extracted LNA leaves). This fix is kept.
+      with the hold switch alone (three elements, the replica at the
+      element's density, a working tree before revision faec1e1) the element
+      gates settle at 111.6 to 133.8 us at slow and the row is met with
+      193.4 us at slow and 206.3 us at typical, in both cases set by the
+      integrator common modes (extracted LNA leaves). This fix is kept, and
+      the figures of the current design are in Results.
 
    The element gates at code 0 still miss the 30 us after EN of the hp_bias
    target, because the switch's charge moves them again when SETTLE falls.
