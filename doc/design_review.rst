@@ -90,8 +90,8 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
    * - DR-11
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious
-     - Every LNA deck starts from benches/lna.ns, the open-loop solution written by benches/lna_nodeset.py from the SETTLE-closed one. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py).
-     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out.
+     - Every LNA deck starts from benches/lna.ns, the SETTLE-closed solution written by benches/lna_nodeset.py (its sweep from closed to open fell back to a transient point once each string had five elements). The lna bench reads the OTA output currents across 1 ohm, because its 0 V sources stalled the operating point at slow. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py).
+     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out. In the CI run of revision 5132172 every LNA bench converged at every corner with the held-midpoint elements (lna, trim, cmrr, noise, stability, lna_margin, lna_thd, extracted), and make crossings on revision 15e4ae9 at all four crossings.
    * - DR-12
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
@@ -126,4 +126,4 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious
      - benches/settle.py takes the final value over the last 20 us of each start and fails a node whose drift there exceeds the 10 mV band.
-     - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables.
+     - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables. The integrator common modes are judged on their mean over 64 clocks, because they move 10 to 20 mV from clock to clock with the bitstream; tests of the mean give a known answer, a clock ripple that reads late unless averaged, a ramp that stays unsettled when averaged, and bad options that fail.

@@ -353,7 +353,10 @@ the element's channel current, and the replica current flows from S through
 T to G, while VDD and VSS carry it together with the currents of M6 and M3.
 The ``lna_leakage`` bench therefore takes ``pseudo_res`` and ``lna_ota``
 from their schematics, solves the LNA operating point at code 8 and prints
-if_pa, the X leakage sum (x_leakage_fa) and ig_over_if. The lna bench keeps
+if_pa, the X leakage sum (x_leakage_fa) and ig_over_if. Since the replica runs
+at three times the element's density, the forward current is taken from the
+element half M1 itself, as its drain-source conductance at zero bias times
+U_T. The lna bench keeps
 every other figure on the extracted cells.
 
 Magic extracts each finger as a device of its own, which gives every

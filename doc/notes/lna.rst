@@ -134,7 +134,9 @@ Loaded loop gain
 The lna bench reads the loop gain with integrator 1's switched load from
 the open-loop and closed-loop responses. At typical with every LNA leaf
 extracted it is 30.2 at 10 Hz and 7.08 at 1 kHz (lna bench at typical,
-extracted). The OTA's dominant pole, at about 240 Hz, sets the crossover
+revision faec1e1, extracted), and 30.0 and 6.96 with five elements a
+string (CI run of revision 5132172, extracted; 29.3 to 30.1 and 6.51 to
+7.52 over the corners). The OTA's dominant pole, at about 240 Hz, sets the crossover
 that gives the 7.4 kHz upper edge, so the loop gain at 1 kHz is close to
 the upper edge over 1 kHz. With a single-pole loop T = T0 / (1 + j f / fp),
 the closed-loop gain is A T0 / (1 + T0 + j f / fp) instead of A, which is
@@ -559,7 +561,9 @@ CMRR at fast with the drawn leaves
    (Common-mode rejection, above). M7 is now four 4 um by 2 um units in
    series. With that sink drawn and extracted, the cmrr bench gives a worst
    of 60.36 dB at fast (sample 12, 60.36 to 78.36 dB) (signoff sim of the
-   cmrr bench at fast, extracted LNA leaves). The 2 nA source M6 is left as
+   cmrr bench at fast, revision faec1e1, extracted LNA leaves), and 63.11,
+   62.55 and 62.68 dB at typical, slow and fast with five elements a string
+   (CI run of revision 5132172, extracted). The 2 nA source M6 is left as
    it was, because the sink alone clears the row.
 
 Gate current of an lv pair
@@ -597,7 +601,8 @@ Replica out of saturation at fast
 Replica out of saturation at fast, second time
    With the replica at the element's density, its own drop (T to G) was
    88 mV at typical, 144 mV at slow and 34 mV at fast (37 C, 1.2 V, ideal
-   code-8 bias, schematic). At 34 mV, about 1.3 U_T, a diode carries only
+   code-8 bias, schematic pseudo_res in a deck run by hand and not
+   committed). At 34 mV, about 1.3 U_T, a diode carries only
    72 % of its saturated current, so G sat about 10 mV lower than a
    saturated replica would put it, and the element conducted 38 % more than
    at typical for the same replica current. That is the untrimmed corner of
@@ -606,17 +611,21 @@ Replica out of saturation at fast, second time
    at fast, and M5 has fewer fingers (13 with five elements a string) to
    keep the string's conductance. For three elements and 22 fingers, the
    string read 14.41, 14.98 and 13.19 GOhm at typical, slow and fast (37 C,
-   same bias) against 15.85, 16.65 and 11.50 GOhm before.
+   same deck) against 15.85, 16.65 and 11.50 GOhm before. The trim bench then
+   gives an untrimmed corner of 199.9, 173.2 and 237.9 Hz at typical, slow
+   and fast with five elements (trim bench, revision 15e4ae9, extracted).
 
 Distortion of the strings
    With the replica change the untrimmed corner at slow rose from 150 to
    169 Hz, and the lna_thd bench at slow gave HD3 of -53.92 dB at 2 mV
-   against the row's -55 dB (three elements, extracted pseudo_res). The HD3
-   at 2 mV scales with the strings' conductance: at slow, code 0 gives
-   -60.87 dB and code 15 -51.56 dB (the same deck with the code bits
-   altered). Four elements a string with 16 replica fingers gave -54.82 dB,
-   and five with 13 fingers gave -55.14 dB, which meets the row (lna_thd
-   bench at slow, extracted pseudo_res). A string's own cubic term falls
+   against the row's -55 dB (three elements, revision faec1e1, extracted
+   pseudo_res). Four elements a string with 16 replica fingers gave
+   -54.82 dB (a working tree between faec1e1 and 15e4ae9, not committed).
+   The HD3 at 2 mV scales with the strings' conductance: at slow, code 0
+   gives -60.87 dB and code 15 -51.56 dB (the four-element deck with the
+   code bits altered, run by hand). Five elements with 13 fingers give
+   -55.14 dB, which meets the row (lna_thd bench at slow, revision 15e4ae9
+   and the CI run of revision 5132172, extracted pseudo_res). A string's own cubic term falls
    with the square of the element count, so the small gain shows that most
    of the HD3 at 2 mV comes through the strings from elsewhere, such as the
    curvature of the followers, and it grows with the corner. At 4 mV HD3 is
@@ -629,6 +638,15 @@ Nodeset sweep from SETTLE closed to open
    (0.108 and 0.036 V). The nodeset is now the solution with SETTLE closed,
    where X equals its follower output, which the open circuit keeps within
    the X guard. Every LNA deck starts from it with SETTLE open.
+
+Trim search falling back to a transient point
+   With the held-midpoint element at slow, the search deck of code 13
+   fell back to a transient operating point from the LNA nodeset, while
+   codes 8, 11 and 12 converged (trim bench at slow, revision faec1e1). A
+   code whose search fails now runs once more from the solution of the
+   nearest code already measured, as the check already did from the
+   search. With the nodeset of the five-element strings no retry was
+   needed at any corner (trim bench, revision 15e4ae9).
 
 LNA operating point behind 0 V output sources
    The lna bench reads the OTA output currents for the pair's
