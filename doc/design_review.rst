@@ -91,12 +91,12 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious
      - Every LNA deck starts from benches/lna.ns, the SETTLE-closed solution written by benches/lna_nodeset.py (its sweep from closed to open fell back to a transient point once each string had five elements). The lna bench reads the OTA output currents across 1 ohm, because its 0 V sources stalled the operating point at slow. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py).
-     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out. In the CI run of revision 5132172 every LNA bench converged at every corner with the held-midpoint elements (lna, trim, cmrr, noise, stability, lna_margin, lna_thd, extracted), and make crossings on revision 15e4ae9 at all four crossings.
+     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out. In the CI runs of revisions 5132172 and 890fa90 every LNA bench converged at every corner with the held-midpoint elements (lna, trim, cmrr, noise, stability, lna_margin, lna_thd, extracted), and make crossings on revision 15e4ae9 at all four crossings.
    * - DR-12
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
      - The remaining 'timestep too small' stops were traced to Newton iterates of the kit's PSP models that diverge at the latches' regeneration and leave NaN, from which ngspice retries every smaller step. The channel and start-up benches continue after each stop from the saved state two clock periods earlier, with the co-simulated decimator replaying its inputs, and run damped trapezoidal integration at reltol 1e-3, which gives the gain within 0.003 dB of gear at reltol 1e-4 at a third of the cost (simulation time notes, Cause of the stops, Continuation after a stop).
-     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted and three elements a string (CI run of revision 940f816), within the 20 CPU minutes at slow. With five elements a string, hold switches and stacked sinks it takes 1504, 1474 and 1565 CPU seconds (CI run of revision 5132172), above the 20 minutes, which is listed in signoff/pending (cpu_budget). .ci/run prints its wall time and total CPU time, and the README records both: 1775 s and 157.6 CPU minutes in the CI run of revision 5132172.
+     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted and three elements a string (CI run of revision 940f816), within the 20 CPU minutes at slow. With five elements a string, hold switches and stacked sinks it takes 1427, 1383 and 1446 CPU seconds (CI run of revision 890fa90), above the 20 minutes, which is listed in signoff/pending (cpu_budget). .ci/run prints its wall time and total CPU time, and the README records both: 1667 s and 154.0 CPU minutes in the CI run of revision 890fa90.
    * - DR-13
      - The channel gain was fitted over 0.85 periods on a decaying high-pass transient.
      - serious

@@ -272,9 +272,9 @@ Cost of the longer strings
 Each string now has five pseudo-resistor elements, and each element carries a
 hold switch and a sink of four stacked units, so the LNA holds ten elements
 of eleven devices each where it held six of seven. In the CI run of revision
-5132172 the channel bench took 1504, 1474 and 1565 CPU seconds at typical,
-slow and fast, against 1184, 1127 and 1112 in the CI run of revision
-940f816, and the start-up bench 1109 to 1187 CPU seconds for its 420 us
-against 767 to 834 for 380 us. The channel run at slow therefore exceeds the
-plan's 20 CPU minutes, and the whole CI run took 157.6 of its 180 CPU
-minutes. This is listed in signoff/pending (cpu_budget).
+890fa90 the channel bench took 1427, 1383 and 1446 CPU seconds at typical,
+slow and fast (1504, 1474 and 1565 in that of revision 5132172), against
+1184, 1127 and 1112 in the CI run of revision 940f816, and the start-up
+bench 1085 to 1187 CPU seconds for its 420 us against 767 to 834 for
+380 us. The channel run at slow therefore exceeds the plan's 20 CPU
+minutes, and the whole CI run took 154.0 of its 180 CPU minutes. This is listed in signoff/pending (cpu_budget).

@@ -109,50 +109,60 @@ Results
 
 The figures below are from the current design, in which each element
 midpoint is held at its follower while SETTLE is high (Design failures,
-Element gates not settled at code 0), with five elements a string, and from
-a 420 us run whose code-15 start lasts 185 us (``signoff sim
-signoff/channel.toml startup --corner CORNER`` on revision 15e4ae9 with the
-longer run, extracted LNA leaves). Times count from the start of the supply
-ramp for code 0 and from EN rising for code 15.
+Element gates not settled at code 0), with five elements a string, all ten
+element gates probed, and a 420 us run whose code-15 start lasts 185 us
+(start-up bench in the CI run of revision 890fa90, extracted LNA leaves).
+Times count from the start of the supply ramp for code 0 and from EN rising
+for code 15.
 
 .. list-table:: Start-up bench, current design
    :header-rows: 1
 
    * - Figure
+     - typ
      - slow
      - fast
    * - CPU seconds, continuations
-     - 963, 2
-     - 970, 0
+     - 1187, 3
+     - 1085, 2
+     - 1131, 0
    * - PR_BIASN in the band, code 0 and code 15
+     - 18.4 us, 4.4 us
      - 22.2 us, 5.0 us
      - 14.7 us, 3.8 us
    * - element gates G, code 0
+     - 108.1 to 153.1 us
      - 101.9 to 145.6 us
      - 112.2 to 155.6 us
    * - element gates G, code 15
+     - 88.1 to 109.1 us
      - 85.3 to 105.6 us
      - 90.3 to 111.3 us
    * - integrator common modes (mean over 64 clocks), code 0 and code 15
+     - 28.8 us, 69.1 us
      - 28.8 us, 19.7 us
      - 170.9 us, 96.3 us
    * - SETTLE falls, first valid word (code 0)
      - 90.3 us, 150.5 us
      - 90.3 us, 150.5 us
+     - 90.3 us, 150.5 us
    * - largest differential output while SETTLE is high, code 0
+     - 0.86 mV
      - 0.76 mV
      - 1.05 mV
    * - differential output at the first valid word, from its final value, code 0
+     - 0.182 mV
      - 0.044 mV
      - 0.195 mV
    * - startup.settle_us (500 us or less)
+     - 153.1 us
      - 145.6 us
      - 170.9 us
 
 The offset run at slow (``make startup-offset``, 1.57 mV, same revision)
 holds the differential output within 2.94 mV while SETTLE is high, gives
 its first valid word 0.06 mV from the settled value and settles by
-145.6 us. The typical corner of this design is first run in CI.
+145.6 us (revision 15e4ae9 with the 420 us run, extracted LNA leaves).
 
 The tables that follow are from earlier designs, in which the element
 gates did not settle at code 0.

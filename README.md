@@ -14,7 +14,7 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 5132172, with the six LNA leaves extracted, each pseudo-resistor midpoint held at its follower while SETTLE is high, the replica at three times the element's density and five elements a string. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 890fa90, with the six LNA leaves extracted, each pseudo-resistor midpoint held at its follower while SETTLE is high, the replica at three times the element's density and five elements a string. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row holds on revision 15e4ae9.
 
-The CI run of revision 5132172 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1775 s of wall time, 30 minutes, and 9454 s of CPU time, 157.6 CPU minutes, and ended with SIGNOFF OPEN for the channel, 17 of its 24 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1504, 1474 and 1565 CPU seconds at typical, slow and fast and the start-up bench 1109 to 1187, so the channel run at slow no longer fits the 20 CPU minutes of the plan (signoff/pending, cpu_budget). The earlier CI run of revision 940f816 took 1500 s and 124.5 CPU minutes with three elements a string, and the run of revision 6d192c8, all schematics, 1404 s and 94.5 CPU minutes.
+The CI run of revision 890fa90 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1667 s of wall time, 28 minutes, and 9240 s of CPU time, 154.0 CPU minutes, and ended with SIGNOFF OPEN for the channel, 17 of its 24 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1427, 1383 and 1446 CPU seconds at typical, slow and fast and the start-up bench 1085 to 1187, so the channel run at slow no longer fits the 20 CPU minutes of the plan (signoff/pending, cpu_budget). The CI run of revision 5132172, the same design before all ten element gates were probed, gave the same row figures in 1775 s and 157.6 CPU minutes. The earlier CI run of revision 940f816 took 1500 s and 124.5 CPU minutes with three elements a string, and the run of revision 6d192c8, all schematics, 1404 s and 94.5 CPU minutes.
 
 ## Fresh machine
 
