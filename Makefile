@@ -94,10 +94,15 @@ check: test rules
 	done; exit $$status
 
 # whole channel at the typical corner, words and their plot
+# The bench's progress line of each run is followed from its log, because the run takes about a quarter of an hour.
+DEMO_RUN := $(BUILD)/signoff/channel.sim.channel/spec/channel/typ
 demo: venv all
-	signoff sim signoff/channel.toml channel --corner typ
+	@rm -f $(DEMO_RUN)/command.log
+	@signoff sim signoff/channel.toml channel --corner typ & sim=$$!; \
+	  tail --pid=$$sim -F -s 5 $(DEMO_RUN)/command.log 2>/dev/null & \
+	  wait $$sim
 	@mkdir -p $(BUILD)/demo
-	cp $(BUILD)/signoff/channel.sim.channel/spec/channel/typ/words.txt $(BUILD)/demo/words.txt
+	cp $(DEMO_RUN)/words.txt $(BUILD)/demo/words.txt
 	python scripts/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png
 
 # start-up with a three-sigma ota offset, too long for ci

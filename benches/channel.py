@@ -1,29 +1,13 @@
-"""Whole-channel tone run, continued past 'timestep too small' stops.
-
-benches/channel.sp is run as it stands. When ngspice stops with 'timestep too
-small' (a Newton iterate of the kit's PSP models diverges at a clock edge and
-leaves NaN, from which ngspice retries every smaller step; simulation time
-notes, Cause of the stops), the run is continued from the saved state of a
-clock period start two periods before the stop: every circuit node is given
-its saved voltage by .ic, the sources are shifted to the same instant, and the
-co-simulated decimator first replays the inputs it took before that instant.
-A stop before 2 us is run again from the start with a smaller largest step. Each run lives in a folder of its own under $SIGNOFF_DIR.
-
-Printed: the figures of benches/words.py on the words of all runs, the X
-guard when SETTLE falls, the mean power, the number of continuations and the
-CPU time of all runs.
-"""
 import argparse
 import os
 import re
 import sys
 from pathlib import Path
 
-import numpy
-
+import loop_error
 import words
-from continuation import (BACKUP_PERIODS, LARGEST_STEPS, PERIOD, SimulationError, environment_file, finish_run,
-                          node_voltages, read_lines, row_at, settle_fall, simulate)
+from continuation import (PERIOD, SimulationError, continue_runs, environment_file, row_at, rows_between,
+                          settle_fall)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
@@ -31,7 +15,7 @@ CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_ge
 
 RELEASE_PERIODS = 259
 TONE_HZ = 2.5e3
-MOST_RUNS = 16
+WORD_PERIODS = 64
 
 
 def deck(template, start, stop, largest_step, cards, netlist, header):
@@ -62,10 +46,30 @@ def deck(template, start, stop, largest_step, cards, netlist, header):
     return "\n".join([title, header, netlist, rest])
 
 
+def settle_state(cards, start, vdd):
+    """A continuation takes SETTLE high before the release, so the saved row must agree."""
+    level = [card for card in cards if card.startswith(".ic v(settle) = ")]
+    if len(level) != 1:
+        raise SimulationError(f"the row saved at {start * 1e6:.4f} us holds no v(settle)")
+    high = float(level[0].split(" = ")[1]) > vdd / 2
+    if high != (start < RELEASE_PERIODS * PERIOD):
+        raise SimulationError(f"SETTLE is {'high' if high else 'low'} in the row saved at {start * 1e6:.4f} us")
+
+
+def word_means(times, values, release):
+    """Means of a column over each word's 64 clock periods after the release."""
+    after = values[times >= release - 1e-12]
+    count = len(after) // WORD_PERIODS
+    if count < 1:
+        raise SimulationError("less than one word of saved rows after the release")
+    return after[:count * WORD_PERIODS].reshape(count, WORD_PERIODS).mean(axis=1)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="whole-channel tone run")
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     template = (ROOT / "benches" / "channel.sp").read_text()
     stop = re.search(r"(?m)^tran 312\.5n (\S+)u 0 20n uic$", template)
     if not stop:
@@ -78,49 +82,25 @@ def main(argv=None):
             raise SimulationError(f"SIGNOFF_NETLIST lacks subcircuit {cell}")
     header = environment_file("SIGNOFF_HEADER")
 
-    start, largest, cards, replay = 0.0, 0, [], []
-    kept_words, kept_bits, first, seconds, continuations = [], [], None, 0.0, 0
-    for run in range(MOST_RUNS):
-        run_folder = folder / f"run{run}"
-        log, code, cpu = simulate(run_folder, deck(template, start, stop, LARGEST_STEPS[largest], cards, netlist, header),
-                                  replay)
-        seconds += cpu
-        stopped, names, data, restart = finish_run("channel", run, run_folder, log, code, cpu, start, stop,
-                                                   LARGEST_STEPS[largest], "channel.raw")
-        until = stop if stopped is None else restart
-        if stopped is not None and until < 2e-6:
-            # a stop in the supply ramp starts the run again from the beginning with a smaller step
-            if largest + 1 >= len(LARGEST_STEPS):
-                raise SimulationError(f"run{run} stopped in the supply ramp with no smaller step left")
-            largest += 1
-            continue
-        if stopped is not None and until <= start + 1e-12:
-            if largest + 1 >= len(LARGEST_STEPS):
-                raise SimulationError(f"run{run} stopped again within {BACKUP_PERIODS} periods of its start")
-            largest += 1
-            continue
+    def run_deck(start, largest_step, cards):
+        if start:
+            settle_state(cards, start, vdd)
+        return deck(template, start, stop, largest_step, cards, netlist, header)
 
-        kept_words += read_lines(run_folder / "words.txt", start, until, 2)
-        kept_bits += read_lines(run_folder / "bits.txt", start, until, 4)
-        if start <= release < until:
-            fall = settle_fall(run_folder / "words.txt", start)
-            first = (names, data, start, None if fall is None or fall >= until else fall)
-        if stopped is None:
-            break
-        cards = node_voltages(row_at(names, data, until - start))
-        replay, start = kept_bits, until
-        continuations += 1
-    else:
-        raise SimulationError(f"the run did not end within {MOST_RUNS} runs")
+    runs, kept_words, kept_bits, seconds, continuations = continue_runs("channel", folder, run_deck, stop, "channel.raw")
 
     # energy in nJ over the whole run, plus IBIAS times 1.2 V
-    energy_nj = dict(zip(names, data[-1])).get("v(energy)")
-    if energy_nj is None:
+    names, data = runs[-1][2], runs[-1][3]
+    if "v(energy)" not in names:
         raise SimulationError("the last run saved no v(energy)")
-    power_uw = energy_nj * 1e-9 / stop * 1e6 + 1.2
-    if first is None:
+    power_uw = data[-1, names.index("v(energy)")] * 1e-9 / stop * 1e6 + 1.2
+
+    holding = [(start, names, data, run_folder) for start, until, names, data, run_folder in runs
+               if start <= release < until]
+    if len(holding) != 1:
         raise SimulationError("no run holds the release")
-    names, data, offset, fall = first
+    offset, names, data, run_folder = holding[0]
+    fall = settle_fall(run_folder / "words.txt", offset)
     if fall is None or abs(fall - release) > 10e-9:
         raise SimulationError(f"settle falls at {fall}, not at the tone start {release}")
     at_release = row_at(names, data, release - offset)
@@ -130,14 +110,37 @@ def main(argv=None):
     except KeyError as missing:
         raise SimulationError(f"no saved voltage {missing} at the release") from None
 
+    # both integrators' output common modes over each word after the release
+    common_modes = {}
+    for name in ("out1", "out2"):
+        times, positive = rows_between(runs, f"v(xchan.xmod.{name}p)")
+        _, negative = rows_between(runs, f"v(xchan.xmod.{name}n)")
+        common_modes[name] = word_means(times, (positive + negative) / 2, release)
+
+    # the lna's differential output at every clock period start, for the ideal loop
+    times, positive = rows_between(runs, "v(xchan.outp)")
+    _, negative = rows_between(runs, "v(xchan.outn)")
+    (folder / "lna.txt").write_text("".join(f"{moment * 1e9:.3f} {volts:.9f}\n"
+                                            for moment, volts in zip(times, positive - negative)))
+    (folder / "bits.txt").write_text("".join(f"{moment * 1e9:.3f} {' '.join(fields)}\n"
+                                             for moment, fields in kept_bits))
     word_file = folder / "words.txt"
     word_file.write_text(f"# settle falls {fall * 1e9:.3f}\n"
                          + "".join(f"{moment * 1e9:.3f} {fields[0]}\n" for moment, fields in kept_words))
+
     print(f"x_guard_mv = {guard * 1e3:.4f}")
     print(f"power_uw = {power_uw:.4f}")
+    for name, label in (("out1", "int1"), ("out2", "int2")):
+        means = common_modes[name]
+        print(f"{label}_cm_v = {means.mean():.4f}")
+        print(f"{label}_cm_spread_mv = {(means.max() - means.min()) * 1e3:.3f}")
     print(f"continuations = {continuations}")
     print(f"cpu_s = {seconds:.1f}")
-    return words.main([str(word_file), "--release", f"{release * 1e6:.4f}"])
+    sys.stdout.flush()
+    if words.main([str(word_file), "--release", f"{release * 1e6:.4f}"]):
+        return 1
+    return loop_error.main(["--words", str(word_file), "--bits", str(folder / "bits.txt"),
+                            "--lna", str(folder / "lna.txt")])
 
 
 if __name__ == "__main__":

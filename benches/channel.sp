@@ -64,7 +64,7 @@ option interp
 * damped trapezoidal integration, three times cheaper than gear at reltol 1e-4 on the channel;
 * xtrtol keeps the trtol of 7 that xspice lowers to 1
 option method=trap xmu=0.45 reltol=1e-3 xtrtol=7
-tran 312.5n 541.5u 0 20n uic
+tran 312.5n 301.5u 0 20n uic
 write channel.raw
 .endc
 .end

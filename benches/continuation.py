@@ -1,12 +1,3 @@
-"""Continuation of a clocked transient after a 'timestep too small' stop.
-
-A stop leaves the last accepted point intact (simulation time notes, Cause of
-the stops), so a bench saves every node at every clock period start and starts
-a new ngspice run from the state of a period start before the stop. These are
-the pieces that the channel and start-up benches share: reading the saved
-state, writing it back as .ic cards, finding the stop, moving the decimator's
-logs to absolute time and running one ngspice run in a folder of its own.
-"""
 import os
 import re
 import resource
@@ -22,6 +13,14 @@ STOP_PATTERN = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 BACKUP_PERIODS = 2
 LARGEST_STEPS = ("20n", "17n", "14n", "11n")
 BAD_IN_LOG = ("Error", "error:", "No matching", "Warning simulated event is in the past", "unreadable line")
+MOST_RUNS = 16
+EARLIEST_RESTART = 2e-6
+
+# what ngspice prints in batch mode after an aborted transient, and nowhere else
+ABORT_LINES = ("tran simulation(s) aborted", "Error: incomplete or empty netlist",
+               "or no \".plot\", \".print\", or \".fourier\" lines in batch mode;", "no simulations run!")
+REPLAYED = re.compile(r"(?m)^# replayed (\d+) edges$")
+WORD_PERIODS = 64
 
 
 class SimulationError(RuntimeError):
@@ -147,25 +146,111 @@ def simulate(folder, text, replay, name="channel"):
     return log, result.returncode, seconds
 
 
-def finish_run(name, run, folder, log, code, cpu, start, stop, step, raw):
-    """Check one run, read its saved nodes and report it.
-
-    Returns the stop in the run's own time (None when it reached the end), the
-    saved names and rows, and the clock period start BACKUP_PERIODS before the
-    stop in absolute time, from which a continuation starts.
-    """
-    stopped = stop_time(log)
-    if stopped is None and code != 0:
+def check_log(name, folder, log, code, stopped):
+    """A run's log must hold no error of its own, whether it stopped or not."""
+    text = log
+    if stopped is not None:
+        for line in ABORT_LINES:
+            if line not in text:
+                raise SimulationError(f"{name}: stopped without '{line}' in {folder / (name + '.log')}")
+            text = text.replace(line, "", 1)
+    elif code != 0:
         raise SimulationError(f"{name}: ngspice exited with {code} without a timestep stop; see {folder / (name + '.log')}")
-    if stopped is None:
-        for bad in BAD_IN_LOG:
-            if bad in log:
-                raise SimulationError(f"{name}: '{bad}' in {folder / (name + '.log')}")
-    names, data = read_raw(folder / raw)
-    end = start + data[-1, 0]
-    print(f"{name} run{run}: {start * 1e6:.4f} us to {end * 1e6:.4f} us, largest step {step}, {cpu:.0f} CPU s"
-          + (f", stopped at {(start + stopped) * 1e6:.4f} us" if stopped is not None else ""), file=sys.stderr)
-    if stopped is None and abs(end - stop) > 1e-9:
-        raise SimulationError(f"{name}: run{run} ended at {end * 1e6:.4f} us without a stop")
-    restart = None if stopped is None else (numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
-    return stopped, names, data, restart
+    for bad in BAD_IN_LOG:
+        if bad in text:
+            raise SimulationError(f"{name}: '{bad}' in {folder / (name + '.log')}")
+
+
+def check_replay(path, replay):
+    """The decimator wrapper must have replayed exactly the edges it was given."""
+    found = [int(count) for count in REPLAYED.findall(Path(path).read_text())]
+    if not replay and found:
+        raise SimulationError(f"{path}: replayed {found[0]} edges, none given")
+    if replay and found != [len(replay)]:
+        raise SimulationError(f"{path}: replayed {found or 'no'} edges, {len(replay)} given")
+
+
+def check_streams(bits, words, stop):
+    """One bit a clock period from the first edge to the stop, and one word every 64 periods."""
+    moments = numpy.array([moment for moment, _ in bits])
+    if len(moments) < 2:
+        raise SimulationError("fewer than two logged bits")
+    steps = numpy.diff(moments)
+    wrong = numpy.flatnonzero(numpy.abs(steps - PERIOD) > 1e-9)
+    if len(wrong):
+        raise SimulationError(f"logged bits {steps[wrong[0]] * 1e9:.3f} ns apart at {moments[wrong[0]] * 1e6:.4f} us")
+    if moments[0] > PERIOD or stop - moments[-1] > PERIOD:
+        raise SimulationError(f"logged bits span {moments[0] * 1e6:.4f} to {moments[-1] * 1e6:.4f} us of "
+                              f"{stop * 1e6:.4f} us")
+    steps = numpy.diff([moment for moment, _ in words])
+    wrong = numpy.flatnonzero(numpy.abs(steps - WORD_PERIODS * PERIOD) > 1e-9)
+    if len(wrong):
+        raise SimulationError(f"words {steps[wrong[0]] * 1e6:.4f} us apart after word {wrong[0]}")
+
+
+def continue_runs(name, folder, deck, stop, raw, decimator=True, simulate=simulate, most_runs=MOST_RUNS):
+    """Run deck(start, largest_step, cards) from 0 to stop, continuing after every stop.
+
+    Returns the runs as (start, until, names, rows, folder) in absolute time, the
+    decimator's words and logged bits up to the stop, the CPU seconds and the
+    number of continuations.
+    """
+    start, largest, cards, replay = 0.0, 0, [], []
+    runs, words, bits, seconds, continuations = [], [], [], 0.0, 0
+    for run in range(most_runs):
+        run_folder = folder / f"run{run}"
+        log, code, cpu = simulate(run_folder, deck(start, LARGEST_STEPS[largest], cards), replay, name)
+        seconds += cpu
+        stopped = stop_time(log)
+        check_log(name, run_folder, log, code, stopped)
+        names, data = read_raw(run_folder / raw)
+        end = start + data[-1, 0]
+        if stopped is None and abs(end - stop) > 1e-9:
+            raise SimulationError(f"{name}: run{run} ended at {end * 1e6:.4f} us without a stop")
+        if stopped is not None and not start + stopped - PERIOD <= end <= start + stopped:
+            raise SimulationError(f"{name}: run{run} saved up to {end * 1e6:.4f} us and stopped at "
+                                  f"{(start + stopped) * 1e6:.4f} us")
+        until = stop if stopped is None else float(numpy.floor((start + stopped) / PERIOD) - BACKUP_PERIODS) * PERIOD
+        print(f"{name} run{run}: {start * 1e6:.4f} to {end * 1e6:.4f} us of {stop * 1e6:.4f} us, largest step "
+              f"{LARGEST_STEPS[largest]}, {seconds:.0f} CPU s so far"
+              + (f", stopped at {(start + stopped) * 1e6:.4f} us" if stopped is not None else ""),
+              file=sys.stderr, flush=True)
+
+        # a stop in the supply ramp, or one within the periods backed up, is run again with a smaller step
+        if stopped is not None and (until < EARLIEST_RESTART or until <= start + 1e-12):
+            if largest + 1 >= len(LARGEST_STEPS):
+                raise SimulationError(f"{name}: run{run} stopped at {(start + stopped) * 1e6:.4f} us "
+                                      "with no smaller step left")
+            largest += 1
+            if until < EARLIEST_RESTART:
+                start, cards, replay = 0.0, [], []
+            continue
+
+        if decimator:
+            check_replay(run_folder / "words.txt", replay)
+            words += read_lines(run_folder / "words.txt", start, until, 2)
+            bits += read_lines(run_folder / "bits.txt", start, until, 4)
+        runs.append((start, until, names, data, run_folder))
+        if stopped is None:
+            break
+        cards = node_voltages(row_at(names, data, until - start))
+        replay, start = list(bits), until
+        continuations += 1
+    else:
+        raise SimulationError(f"{name}: the run did not end within {most_runs} runs")
+    if decimator:
+        check_streams(bits, words, stop)
+    return runs, words, bits, seconds, continuations
+
+
+def rows_between(runs, column):
+    """One column of the saved rows of all runs, each run up to the next one's start, in absolute time."""
+    times, values = [], []
+    for index, (start, until, names, data, _) in enumerate(runs):
+        if column not in names:
+            raise SimulationError(f"no saved {column} in the run from {start * 1e6:.4f} us")
+        last = index == len(runs) - 1
+        keep = start + data[:, 0] <= until + 1e-12 if last else start + data[:, 0] < until - 1e-12
+        times.append(start + data[keep, 0])
+        values.append(data[keep, names.index(column)])
+    return numpy.concatenate(times), numpy.concatenate(values)

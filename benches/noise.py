@@ -2,7 +2,6 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +10,7 @@ import lna_deck
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 3.2e6
 BAND = (500.0, 5e3)
-PLACEHOLDER_F = 12.5e-15
+INTEGRATOR = lna_deck.ROOT / "spice" / "integrator.sp"
 MIM_AREA = 1.5e-3
 MIM_EDGE = 40e-12
 
@@ -89,25 +88,17 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     temp = float(os.environ.get("SIGNOFF_TEMP", "37"))
     vdd = os.environ.get("SIGNOFF_VDD", "1.2")
-    integrator = lna_deck.ROOT / "spice" / "integrator.sp"
     try:
+        sampling, dac = integrator_caps(INTEGRATOR.read_text())
+
         lna_deck.run("noise", noise_deck(temp, vdd))
         freq, density, gain = read_spectrum(os.path.join(folder, "spectrum.txt"))
         lna = integrate_rms(freq, density, *BAND)
         mid_gain = float(np.interp(1e3, freq, gain))
-        if integrator.is_file():
-            sampling, dac = integrator_caps(integrator.read_text())
-            placeholder = False
-        else:
-            sampling, dac = [PLACEHOLDER_F], [PLACEHOLDER_F]
-            placeholder = True
         ktc = ktc_input_rms(min(sampling), min(dac), mid_gain, temp)
-    except (ValueError, lna_deck.SimulationError) as error:
+    except (OSError, ValueError, lna_deck.SimulationError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    if placeholder:
-        print("# kT/C from the 12.5 fF of the plan, spice/integrator.sp is missing")
-        print("ktc_placeholder = 1")
     print(f"lna_uvrms = {lna * 1e6:.3f}")
     print(f"ktc_uvrms = {ktc * 1e6:.3f}")
     print(f"irn_uvrms = {np.hypot(lna, ktc) * 1e6:.3f}")

@@ -126,11 +126,14 @@ def settle_edges(time, settle, start, stop, threshold):
     return times[np.argmax(high)], times[falls[0]]
 
 
-def differential_checks(time, differential, settle, words, start, stop, threshold, hold_after=0.0):
+def differential_checks(time, differential, settle, words, start, stop, threshold, hold_after=0.0,
+                        first_word_after=None):
     """Largest differential output while SETTLE is high, and its error at the first valid word.
 
     The true final value of the differential output is its value when SETTLE
     falls, because the circuit with SETTLE closed has the same DC solution.
+    Without the decimator's words the first valid word is taken first_word_after
+    SETTLE falls.
     """
     high_from, fall = settle_edges(time, settle, start, stop, threshold)
     if fall <= high_from + hold_after:
@@ -138,12 +141,17 @@ def differential_checks(time, differential, settle, words, start, stop, threshol
     held = (time >= high_from + hold_after) & (time <= fall)
     hold = np.abs(differential[held]).max()
     final = differential[held][-1]
-    valid = [(moment, word) for moment, word in words if fall < moment <= stop]
-    if not valid:
-        raise SettleError(f"no valid word between {fall} and {stop} s")
-    first, word = valid[0]
+    if words is None:
+        first, word_volts = fall + first_word_after, None
+        if first > stop:
+            raise SettleError(f"the first valid word at {first} s falls after {stop} s")
+    else:
+        valid = [(moment, word) for moment, word in words if fall < moment <= stop]
+        if not valid:
+            raise SettleError(f"no valid word between {fall} and {stop} s")
+        first, word = valid[0]
+        word_volts = (word / WORD_FULL_SCALE - 0.5) * DIFFERENTIAL_SPAN
     at_word = np.interp(first, time, differential)
-    word_volts = (word / WORD_FULL_SCALE - 0.5) * DIFFERENTIAL_SPAN
     return {"hold": hold, "fall": fall, "first_word": first,
             "error": abs(at_word - final), "word_volts": word_volts}
 
@@ -168,14 +176,21 @@ def main(argv=None):
     parser.add_argument("--differential", help="column of the differential LNA output")
     parser.add_argument("--settle", help="column of SETTLE")
     parser.add_argument("--words", help="file of valid words from the decimator")
+    parser.add_argument("--first-word-after", type=float,
+                        help="seconds from the fall of SETTLE to the first valid word, in place of --words")
     parser.add_argument("--hold", type=float, default=5e-3, help="largest differential output while SETTLE is high")
     parser.add_argument("--hold-after", type=float, default=0.0, help="start of the hold check after each start")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--average", type=parse_average, action="append", default=[],
                         help="NAME:COUNT, judge that column on its mean over COUNT samples")
     args = parser.parse_args(argv)
-    if bool(args.differential) != bool(args.settle) or bool(args.settle) != bool(args.words):
-        parser.error("--differential, --settle and --words go together")
+    first_word = bool(args.words) or args.first_word_after is not None
+    if bool(args.differential) != bool(args.settle) or bool(args.settle) != first_word:
+        parser.error("--differential, --settle and --words or --first-word-after go together")
+    if args.words and args.first_word_after is not None:
+        parser.error("--words and --first-word-after exclude each other")
+    if args.first_word_after is not None and not args.first_word_after > 0:
+        parser.error("--first-word-after must be positive")
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     names, time, values = read_table(os.path.join(folder, args.table))
@@ -188,6 +203,8 @@ def main(argv=None):
             raise SettleError(f"no column {name} in {args.table}")
         values[:, columns[name]] = moving_average(values[:, columns[name]], count)
     judged = [name for name in names if name not in (args.differential, args.settle)]
+    if not judged:
+        raise SettleError(f"{args.table} has no column to judge besides the differential output and SETTLE")
     words = read_words(os.path.join(folder, args.words)) if args.words else None
 
     failures = []
@@ -204,16 +221,17 @@ def main(argv=None):
             if settled > worst[0]:
                 worst = (settled, name, segment)
 
-        if words is None:
+        if not args.differential:
             continue
         checks = differential_checks(time, values[:, columns[args.differential]],
                                      values[:, columns[args.settle]], words, start, stop, args.vdd / 2,
-                                     args.hold_after)
+                                     args.hold_after, args.first_word_after)
         print(f"{segment}_settle_fall_us = {(checks['fall'] - start) * 1e6:.3f}")
         print(f"{segment}_first_word_us = {(checks['first_word'] - start) * 1e6:.3f}")
         print(f"{segment}_hold_mv = {checks['hold'] * 1e3:.3f}")
         print(f"{segment}_first_word_error_mv = {checks['error'] * 1e3:.3f}")
-        print(f"{segment}_first_word_mv = {checks['word_volts'] * 1e3:.3f}")
+        if checks["word_volts"] is not None:
+            print(f"{segment}_first_word_mv = {checks['word_volts'] * 1e3:.3f}")
         if checks["hold"] > args.hold:
             failures.append(f"{segment}: differential output reaches {checks['hold'] * 1e3:.2f} mV "
                             f"while SETTLE is high")

@@ -25,13 +25,17 @@ xc2 OUTN CMC cap_cmim w=2.53u l=2.53u m=1
 xc3 RAP RBP cap_cmim w=1.77u l=1.77u m=1
 xc4 RAN RBN cap_cmim w=1.77u l=1.77u m=1
 xs1 OUTP RAP PS PSB VDD VSS tgate
-xs2 CMC RBP PS PSB VDD VSS tgate
+xm18 CMC PS RBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xm19 RBP PSB CMC VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xs3 VCM RAP PI PIB VDD VSS tgate
-xs4 IB RBP PI PIB VDD VSS tgate
+xm20 IB PI RBP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xm21 RBP PIB IB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xs5 OUTN RAN PS PSB VDD VSS tgate
-xs6 CMC RBN PS PSB VDD VSS tgate
+xm22 CMC PS RBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xm23 RBN PSB CMC VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xs7 VCM RAN PI PIB VDD VSS tgate
-xs8 IB RBN PI PIB VDD VSS tgate
+xm24 IB PI RBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xm25 RBN PIB IB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ends
 
 * both loops in their integrating phases, probe nodes brought out

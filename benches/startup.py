@@ -1,44 +1,38 @@
 import argparse
+import contextlib
+import io
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import continuation
 import numpy
 import settle
-from continuation import BACKUP_PERIODS, LARGEST_STEPS, PERIOD
+from continuation import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-OFFSET_SOURCE = "xchan.xlna.vos"
+OFFSET_SOURCE = "xlna.vos"
 CELLS = ("lna_ota", "level_shift", "lna_caps", "pseudo_res", "hp_bias", "bias_gen", "settle_switch",
          "int_ota", "tgate", "comparator", "sr_latch", "clock_gen")
+
+# the decimator flags its first valid word three words after SETTLE falls
+FIRST_WORD_AFTER = 3 * 64 * PERIOD
 
 MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
 SimulationError = continuation.SimulationError
-MOST_RUNS = 24
 
 
-def environment_file(name):
-    path = os.environ.get(name)
-    if not path or not Path(path).is_file():
-        raise SimulationError(f"{name} does not name a file")
-    return Path(path).read_text()
-
-
-def times(body):
+def times(body, names=("ramp", "en_fall", "en_rise")):
     params = {}
     for line in re.findall(r"(?m)^\.param\s+(.*)$", body):
         params.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
     stop = re.search(r"(?m)^tran\s+\S+\s+(\S+)(\s+\S+\s+\S+)?\s+uic\s*$", body)
-    if not stop or not {"ramp", "en_fall", "en_rise"} <= params.keys():
+    if not stop or not set(names) <= params.keys():
         raise SimulationError("startup deck lacks its tran line, its supply ramp or its EN times")
-    moments = {name: spice_number(params[name]) for name in ("ramp", "en_fall", "en_rise")}
+    moments = {name: spice_number(params[name]) for name in names}
     moments["stop"] = spice_number(stop.group(1))
     return moments
 
@@ -109,20 +103,6 @@ def parameters(text):
     return params
 
 
-def deck(offset_volts=None):
-    title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
-
-    # the offset run ends after its first start
-    if offset_volts is not None:
-        moments = times(body)
-        stop = f"{moments['en_fall'] * 1e6:g}u"
-        body = re.sub(r"(?m)^tran\s+(\S+)\s+\S+((\s+\S+\s+\S+)?\s+uic)", rf"tran \1 {stop}\2", body)
-        body = body.replace("\ntran ", f"\nalter @v.{OFFSET_SOURCE}[dc]={offset_volts:.6e}\n"
-                            f"print @v.{OFFSET_SOURCE}[dc]\ntran ", 1)
-    return "\n".join([title, environment_file("SIGNOFF_HEADER"), netlist(), body])
-
-
 def schematic(cell):
     # the offset is a property of the drawn sizes, so it is read from the schematic even when the channel
     # simulates the extracted leaf, whose fingers are devices of their own
@@ -133,7 +113,7 @@ def schematic(cell):
 
 
 def netlist():
-    text = environment_file("SIGNOFF_NETLIST")
+    text = continuation.environment_file("SIGNOFF_NETLIST")
     for cell in CELLS:
         if not re.search(rf"(?mi)^\.subckt\s+{cell}\s", text):
             raise SimulationError(f"SIGNOFF_NETLIST lacks subcircuit {cell}")
@@ -169,8 +149,22 @@ def shift_pwl(line, start, params):
     return f"{match.group(1)} pwl(" + " ".join(f"{moment:.12g} {level:.12g}" for moment, level in points) + ")"
 
 
-def continued_deck(text, start, stop, largest_step, cards, params, settle_high):
-    """The start-up deck from start on, its pwl sources shifted and every node set by .ic."""
+def blocks_deck(offset_volts=None):
+    title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+
+    # the offset run ends after its first start
+    if offset_volts is not None:
+        moments = times(body)
+        stop = f"{moments['en_fall'] * 1e6:g}u"
+        body = re.sub(r"(?m)^tran\s+(\S+)\s+\S+(\s+uic)", rf"tran \1 {stop}\2", body)
+        body = body.replace("\ntran ", f"\nalter @v.{OFFSET_SOURCE}[dc]={offset_volts:.6e}\n"
+                            f"print @v.{OFFSET_SOURCE}[dc]\ntran ", 1)
+    return "\n".join([title, continuation.environment_file("SIGNOFF_HEADER"), netlist(), body])
+
+
+def continued_deck(text, start, stop, largest_step, cards, params):
+    """The clocked deck from start on, its pwl sources shifted and every node set by .ic."""
     lines = []
     for line in text.split("\n"):
         if re.match(r"^[vi]\w* \S+ \S+ pwl\(", line):
@@ -180,78 +174,83 @@ def continued_deck(text, start, stop, largest_step, cards, params, settle_high):
     tran = r"(?m)^tran 312\.5n (\S+) 0 20n uic$"
     if len(re.findall(tran, text)) != 1:
         raise SimulationError("startup deck has no single 'tran 312.5n STOP 0 20n uic' line")
+    if not start:
+        return re.sub(tran, lambda _: f"tran 312.5n {stop * 1e6:.6f}u 0 {largest_step} uic", text)
     text = re.sub(tran, lambda _: f"tran 312.5n {(stop - start) * 1e6:.6f}u 0 {largest_step}", text)
-    if settle_high:
-        text, count = re.subn(r"(?m)^asettle \[settle_d\] \[settle\] logic_out$",
-                              "asettle [settle_n_d] [settle] logic_out_inverted", text)
-        if count != 1:
-            raise SimulationError("startup deck has no single settle bridge")
     return text.replace("\n.control\n", "\n" + "\n".join(cards) + "\n.control\n", 1)
 
 
-def run_continued(name, text, folder, stop, params):
-    """Run the deck, continuing after each stop; return the CPU seconds and the continuations.
+def measure(folder, table, segments, extra):
+    """settle.py on one table; its figures, with settle_us and the slowest node read back."""
+    arguments = [table, *[f"{name}:{start},{stop}" for name, start, stop in segments], *extra]
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        status = settle.main(arguments)
+    if status:
+        raise SimulationError(f"settle.py failed on {folder / table}")
+    text = output.getvalue()
+    worst = re.search(r"(?m)^settle_us = (\S+)$", text)
+    slowest = re.search(r"(?m)^slowest node: (.*)$", text)
+    if not worst or not slowest:
+        raise SimulationError(f"settle.py printed no settle_us for {folder / table}")
+    figures = [line for line in text.splitlines() if " = " in line and not line.startswith("settle_us")]
+    return float(worst.group(1)), slowest.group(1), figures
 
-    The table and the words of all runs are joined into folder/startup.txt and
-    folder/words.txt in absolute time.
-    """
-    start, largest, cards, replay, settle_high = 0.0, 0, [], [], False
-    rows, kept_words, kept_bits, header, seconds, continuations = [], [], [], None, 0.0, 0
-    for run in range(MOST_RUNS):
-        run_folder = folder / f"run{run}"
-        body = text if run == 0 and not start else continued_deck(text, start, stop, LARGEST_STEPS[largest], cards,
-                                                                   params, settle_high)
-        if run and not start:
-            body = re.sub(r"(?m)^tran 312\.5n (\S+) 0 20n uic$", lambda m: f"tran 312.5n {m.group(1)} 0 "
-                          f"{LARGEST_STEPS[largest]} uic", text)
-        log, code, cpu = continuation.simulate(run_folder, body, replay, name)
-        seconds += cpu
-        stopped, names, data, restart = continuation.finish_run(name, run, run_folder, log, code, cpu, start, stop,
-                                                                LARGEST_STEPS[largest], "startup.raw")
-        until = stop + PERIOD if stopped is None else restart
-        if stopped is not None and until <= start + 1e-12:
-            if largest + 1 >= len(LARGEST_STEPS):
-                raise SimulationError(f"{name}: run{run} stopped within {BACKUP_PERIODS} periods of its start "
-                                      "with no smaller step left")
-            largest += 1
-            continue
 
-        table_names, table_time, table_values = settle.read_table(run_folder / "startup.txt")
-        header = header or ["time"] + table_names
-        if ["time"] + table_names != header:
-            raise SimulationError(f"{name}: run{run} wrote other columns")
-        keep = start + table_time < until - 1e-12
-        rows += [[start + moment, *values] for moment, values in zip(table_time[keep], table_values[keep])]
-        kept_words += continuation.read_lines(run_folder / "words.txt", start, until, 2)
-        kept_bits += continuation.read_lines(run_folder / "bits.txt", start, until, 4)
-        if stopped is None:
-            break
-        row = continuation.row_at(names, data, until - start)
-        cards = continuation.node_voltages(row)
-        settle_high = row.get("v(settle)", 0.0) > params["vdd"] / 2
-        replay, start = kept_bits, until
-        continuations += 1
+def run_blocks(folder, offset_volts, moments):
+    folder.mkdir(parents=True, exist_ok=True)
+    log, code, seconds = continuation.simulate(folder, blocks_deck(offset_volts), [], "startup")
+    print(f"startup blocks: 0 to {moments['stop'] * 1e6:.1f} us, {seconds:.0f} CPU s", file=sys.stderr, flush=True)
+    continuation.check_log("startup", folder, log, code, None)
+    if continuation.stop_time(log) is not None:
+        raise SimulationError("the blocks without a clock stopped on a timestep")
+    if offset_volts is not None:
+        applied = re.search(r"(?m)\[dc\] = (\S+)$", log)
+        if not applied or abs(float(applied.group(1)) - offset_volts) > 1e-9:
+            raise SimulationError(f"the offset did not reach {OFFSET_SOURCE}")
+        segments = [("offset_code0", 0.0, moments["en_fall"])]
     else:
-        raise SimulationError(f"{name}: the run did not end within {MOST_RUNS} runs")
+        segments = [("code0", 0.0, moments["en_fall"]), ("code15", moments["en_rise"], moments["stop"])]
 
-    (folder / "startup.txt").write_text(" ".join(header) + "\n"
-                                        + "".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
-    (folder / "words.txt").write_text("".join(f"{moment * 1e9:.3f} {fields[0]}\n" for moment, fields in kept_words))
-    return seconds, continuations
+    # the differential output is judged from the end of the supply ramp, and as long after EN rises
+    extra = ["--differential", "lna_dm", "--settle", "settle_level", "--first-word-after", f"{FIRST_WORD_AFTER}",
+             "--vdd", os.environ.get("SIGNOFF_VDD", "1.2"), "--hold-after", f"{moments['ramp']}"]
+    return seconds, measure(folder, "startup.txt", segments, extra)
 
 
 # the integrator common modes, sampled at each rising clock edge, move by 10 to 20 mV from clock to clock
 # with the bitstream, so their settling is judged on their mean over one output word (64 clocks, 20 us)
 RIPPLE_SAMPLES = 64
+MODULATOR_COLUMNS = {"int1_cm": ("v(xmod.out1p)", "v(xmod.out1n)"), "int2_cm": ("v(xmod.out2p)", "v(xmod.out2n)"),
+                     "ib_int1": ("v(ib_int1)",), "ib_int2": ("v(ib_int2)",)}
 
 
-def measure(folder, segments, hold_after):
-    arguments = ["startup.txt", *[f"{name}:{start},{stop}" for name, start, stop in segments],
-                 "--differential", "lna_dm", "--settle", "settle_level", "--words", "words.txt",
-                 "--vdd", os.environ.get("SIGNOFF_VDD", "1.2"), "--hold-after", f"{hold_after}",
-                 "--average", f"int1_cm:{RIPPLE_SAMPLES}", "--average", f"int2_cm:{RIPPLE_SAMPLES}"]
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    return settle.main(arguments)
+def run_modulator(folder):
+    text = (ROOT / "benches" / "startup_modulator.sp").read_text()
+    title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
+    text = "\n".join([title, continuation.environment_file("SIGNOFF_HEADER"), netlist(), body])
+    stop = times(text, ("ramp",))["stop"]
+    params = parameters(text)
+
+    def deck(start, largest_step, cards):
+        return continued_deck(text, start, stop, largest_step, cards, params)
+
+    runs, _, _, seconds, continued = continuation.continue_runs("startup_modulator", folder, deck, stop,
+                                                                "startup.raw", decimator=False)
+    columns = {}
+    for name, nodes in MODULATOR_COLUMNS.items():
+        values = []
+        for node in nodes:
+            moments, value = continuation.rows_between(runs, node)
+            values.append(value)
+        columns[name] = sum(values) / len(values)
+    names = list(columns)
+    (folder / "startup.txt").write_text("time " + " ".join(names) + "\n" + "".join(
+        f"{moment:.12g} " + " ".join(f"{columns[name][index]:.9g}" for name in names) + "\n"
+        for index, moment in enumerate(moments)))
+    extra = ["--average", f"int1_cm:{RIPPLE_SAMPLES}", "--average", f"int2_cm:{RIPPLE_SAMPLES}"]
+    return seconds, continued, measure(folder, "startup.txt", [("clocked", 0.0, stop)], extra)
 
 
 def main(argv=None):
@@ -261,35 +260,26 @@ def main(argv=None):
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     moments = times((ROOT / "benches" / "startup.sp").read_text())
+    volts = None
     if arguments.offset:
         volts = offset(schematic("lna_ota"))
         print(f"offset_mv = {volts * 1e3:.3f}")
-        runs = [("offset", volts, [("offset_code0", 0.0, moments["en_fall"])])]
-    else:
-        runs = [("startup", None, [("code0", 0.0, moments["en_fall"]),
-                                   ("code15", moments["en_rise"], moments["stop"])])]
 
-    failures = 0
-    for name, volts, segments in runs:
-        run_folder = folder / name
-        try:
-            text = deck(volts)
-            stop = times(text)["stop"]
-            seconds, continued = run_continued(name, text, run_folder, stop, parameters(text))
-            print(f"{name}_cpu_s = {seconds:.1f}")
-            print(f"{name}_continuations = {continued}")
-            if volts is not None:
-                log = (run_folder / "run0" / f"{name}.log").read_text()
-                applied = re.search(r"(?m)\[dc\] = (\S+)$", log)
-                if not applied or abs(float(applied.group(1)) - volts) > 1e-9:
-                    raise SimulationError(f"{name}: the offset did not reach {OFFSET_SOURCE}")
+    seconds, (worst, slowest, figures) = run_blocks(folder / "blocks", volts, moments)
+    results = [(worst, f"{slowest} of the blocks")]
+    print(f"blocks_cpu_s = {seconds:.1f}")
+    print("\n".join(figures))
+    if not arguments.offset:
+        seconds, continued, (worst, slowest, figures) = run_modulator(folder / "modulator")
+        results.append((worst, f"{slowest} of the modulator"))
+        print(f"modulator_cpu_s = {seconds:.1f}")
+        print(f"modulator_continuations = {continued}")
+        print("\n".join(figures))
 
-            # the differential output is judged from the end of the supply ramp, and as long after EN rises
-            measure(run_folder, segments, moments["ramp"])
-        except (OSError, ValueError, SimulationError) as error:
-            print(f"startup: {error}", file=sys.stderr)
-            failures += 1
-    return 1 if failures else 0
+    worst, slowest = max(results)
+    print(f"slowest node: {slowest}")
+    print(f"settle_us = {worst:.3f}")
+    return 0
 
 
 if __name__ == "__main__":

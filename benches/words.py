@@ -33,17 +33,17 @@ def read_words(path):
     return numpy.array(times) * 1e-9, numpy.array(words, dtype=float)
 
 
-def fit_tone(times, volts, frequency, time_constant):
+def fit_tone(times, volts, frequency, corner_constant, edge_constant):
     elapsed = times - times[0]
     phase = 2 * math.pi * frequency * elapsed
     basis = numpy.column_stack([numpy.sin(phase), numpy.cos(phase), numpy.ones_like(times),
-                                numpy.exp(-elapsed / time_constant)])
+                                numpy.exp(-elapsed / corner_constant), numpy.exp(-elapsed / edge_constant)])
     coefficients, _, rank, _ = numpy.linalg.lstsq(basis, volts, rcond=None)
     if rank < basis.shape[1]:
-        raise ValueError("the words do not separate tone, offset and decay")
-    sine, cosine, offset, decay = coefficients
+        raise ValueError("the words do not separate tone, offset and both decays")
+    sine, cosine, offset, decay, edge_decay = coefficients
     residual = volts - basis @ coefficients
-    return math.hypot(sine, cosine), offset, decay, math.sqrt(numpy.mean(residual ** 2))
+    return math.hypot(sine, cosine), offset, decay, edge_decay, math.sqrt(numpy.mean(residual ** 2))
 
 
 def main(argv=None):
@@ -54,9 +54,10 @@ def main(argv=None):
     parser.add_argument("--fill", type=float, default=59.0,
                         help="us from the release to the first word whose sinc3 span follows it")
     parser.add_argument("--corner", type=float, default=200.0, help="high-pass corner in Hz")
+    parser.add_argument("--edge", type=float, default=7e3, help="upper -3 dB edge of the LNA in Hz")
     parser.add_argument("--frequency", type=float, default=2.5e3, help="tone frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=2e-3, help="electrode tone, volts peak")
-    parser.add_argument("--periods", type=float, default=1.0, help="fewest tone periods to fit")
+    parser.add_argument("--least-words", type=int, default=9, help="fewest words to fit")
     arguments = parser.parse_args(argv)
 
     path = arguments.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "words.txt")
@@ -73,17 +74,16 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    period = 1 / arguments.frequency
-    span = times[-1] - times[0] if len(times) else 0.0
-    if span < arguments.periods * period - 1e-9:
-        print("words: %d words span %.1f us, %.1f us needed" % (len(times), span * 1e6,
-              arguments.periods * period * 1e6), file=sys.stderr)
+    if len(times) < arguments.least_words:
+        print("words: %d words, %d needed" % (len(times), arguments.least_words), file=sys.stderr)
         return 1
 
     volts = (words / FULL_SCALE_WORD - 0.5) * FULL_SCALE_VOLTS
-    time_constant = 1 / (2 * math.pi * arguments.corner)
+    corner_constant = 1 / (2 * math.pi * arguments.corner)
+    edge_constant = 1 / (2 * math.pi * arguments.edge)
     try:
-        amplitude, offset, decay, residual = fit_tone(times, volts, arguments.frequency, time_constant)
+        amplitude, offset, decay, edge_decay, residual = fit_tone(times, volts, arguments.frequency,
+                                                                 corner_constant, edge_constant)
     except ValueError as error:
         print("words: %s" % error, file=sys.stderr)
         return 1
@@ -94,6 +94,7 @@ def main(argv=None):
     print("gain_db = %.4f" % (20 * math.log10(amplitude / arguments.amplitude)))
     print("offset_mv = %.4f" % (1e3 * offset))
     print("decay_mv = %.4f" % (1e3 * decay))
+    print("edge_decay_mv = %.4f" % (1e3 * edge_decay))
     print("fit_residual_mv = %.4f" % (1e3 * residual))
     print("fit_words = %d" % len(times))
     return 0

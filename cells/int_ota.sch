@@ -125,13 +125,6 @@ C {lab_pin.sym} 640 850 0 1 {name=l83 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 640 910 0 1 {name=l84 sig_type=std_logic lab=PSB}
 C {lab_pin.sym} 620 850 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 910 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {cells/tgate.sym} 960 880 0 0 {name=XS2}
-C {lab_pin.sym} 920 880 0 0 {name=l87 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1000 880 0 1 {name=l88 sig_type=std_logic lab=RBP}
-C {lab_pin.sym} 960 850 0 1 {name=l89 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 960 910 0 1 {name=l90 sig_type=std_logic lab=PSB}
-C {lab_pin.sym} 940 850 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 910 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {cells/tgate.sym} 1280 880 0 0 {name=XS3}
 C {lab_pin.sym} 1240 880 0 0 {name=l93 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1320 880 0 1 {name=l94 sig_type=std_logic lab=RAP}
@@ -139,13 +132,6 @@ C {lab_pin.sym} 1280 850 0 1 {name=l95 sig_type=std_logic lab=PI}
 C {lab_pin.sym} 1280 910 0 1 {name=l96 sig_type=std_logic lab=PIB}
 C {lab_pin.sym} 1260 850 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 910 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {cells/tgate.sym} 0 1100 0 0 {name=XS4}
-C {lab_pin.sym} -40 1100 0 0 {name=l99 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 40 1100 0 1 {name=l100 sig_type=std_logic lab=RBP}
-C {lab_pin.sym} 0 1070 0 1 {name=l101 sig_type=std_logic lab=PI}
-C {lab_pin.sym} 0 1130 0 1 {name=l102 sig_type=std_logic lab=PIB}
-C {lab_pin.sym} -20 1070 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1130 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {cells/tgate.sym} 320 1100 0 0 {name=XS5}
 C {lab_pin.sym} 280 1100 0 0 {name=l105 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 360 1100 0 1 {name=l106 sig_type=std_logic lab=RAN}
@@ -153,13 +139,6 @@ C {lab_pin.sym} 320 1070 0 1 {name=l107 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 320 1130 0 1 {name=l108 sig_type=std_logic lab=PSB}
 C {lab_pin.sym} 300 1070 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 1130 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {cells/tgate.sym} 640 1100 0 0 {name=XS6}
-C {lab_pin.sym} 600 1100 0 0 {name=l111 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 680 1100 0 1 {name=l112 sig_type=std_logic lab=RBN}
-C {lab_pin.sym} 640 1070 0 1 {name=l113 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 640 1130 0 1 {name=l114 sig_type=std_logic lab=PSB}
-C {lab_pin.sym} 620 1070 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1130 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {cells/tgate.sym} 960 1100 0 0 {name=XS7}
 C {lab_pin.sym} 920 1100 0 0 {name=l117 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1000 1100 0 1 {name=l118 sig_type=std_logic lab=RAN}
@@ -167,13 +146,47 @@ C {lab_pin.sym} 960 1070 0 1 {name=l119 sig_type=std_logic lab=PI}
 C {lab_pin.sym} 960 1130 0 1 {name=l120 sig_type=std_logic lab=PIB}
 C {lab_pin.sym} 940 1070 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1130 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {cells/tgate.sym} 1280 1100 0 0 {name=XS8}
-C {lab_pin.sym} 1240 1100 0 0 {name=l123 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1320 1100 0 1 {name=l124 sig_type=std_logic lab=RBN}
-C {lab_pin.sym} 1280 1070 0 1 {name=l125 sig_type=std_logic lab=PI}
-C {lab_pin.sym} 1280 1130 0 1 {name=l126 sig_type=std_logic lab=PIB}
-C {lab_pin.sym} 1260 1070 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 1130 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {CMC and IB sit near 0.25 V, where these pmos barely conduct. Each is as wide as its nmos, so that its gate edge balances the nmos charge rather than outweighing it.} 0 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l129 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 1320 0 0 {name=l130 sig_type=std_logic lab=PS}
+C {lab_pin.sym} 20 1350 0 1 {name=l131 sig_type=std_logic lab=RBP}
+C {lab_pin.sym} 20 1320 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l133 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 1540 0 0 {name=l134 sig_type=std_logic lab=PSB}
+C {lab_pin.sym} 20 1570 0 1 {name=l135 sig_type=std_logic lab=RBP}
+C {lab_pin.sym} 20 1540 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1320 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1290 0 1 {name=l137 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 300 1320 0 0 {name=l138 sig_type=std_logic lab=PI}
+C {lab_pin.sym} 340 1350 0 1 {name=l139 sig_type=std_logic lab=RBP}
+C {lab_pin.sym} 340 1320 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1540 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1510 0 1 {name=l141 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 300 1540 0 0 {name=l142 sig_type=std_logic lab=PIB}
+C {lab_pin.sym} 340 1570 0 1 {name=l143 sig_type=std_logic lab=RBP}
+C {lab_pin.sym} 340 1540 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1320 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1290 0 1 {name=l145 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 620 1320 0 0 {name=l146 sig_type=std_logic lab=PS}
+C {lab_pin.sym} 660 1350 0 1 {name=l147 sig_type=std_logic lab=RBN}
+C {lab_pin.sym} 660 1320 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1540 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1510 0 1 {name=l149 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 620 1540 0 0 {name=l150 sig_type=std_logic lab=PSB}
+C {lab_pin.sym} 660 1570 0 1 {name=l151 sig_type=std_logic lab=RBN}
+C {lab_pin.sym} 660 1540 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1320 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1290 0 1 {name=l153 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 940 1320 0 0 {name=l154 sig_type=std_logic lab=PI}
+C {lab_pin.sym} 980 1350 0 1 {name=l155 sig_type=std_logic lab=RBN}
+C {lab_pin.sym} 980 1320 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1540 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1510 0 1 {name=l157 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 940 1540 0 0 {name=l158 sig_type=std_logic lab=PIB}
+C {lab_pin.sym} 980 1570 0 1 {name=l159 sig_type=std_logic lab=RBN}
+C {lab_pin.sym} 980 1540 0 1 {name=l160 sig_type=std_logic lab=VDD}
 C {ipin.sym} 1800 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} 1800 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 1800 -360 0 0 {name=p3 lab=OUTP}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, by reading and by hand estimates only. The table keeps each finding with its severity, the fix that the design took and the run that covers it. A second reading of the corrected plan added the cases R-1 and R-2. The review of the first whole-channel run added DR-9 to DR-18, in the second table.
+The plan of the channel was reviewed before any design work, by reading and by hand estimates only. The table keeps each finding with its severity, the fix that the design took and the run that covers it. A second reading of the corrected plan added the cases R-1 and R-2. The review of the first whole-channel run added DR-9 to DR-18, in the second table. The review of the drawn core added RV-1 to RV-15 and DR-19 to DR-23, in the third table.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - A failed operating point becomes a short transient in ngspice, which leaves X near 0 V and the noise row optimistic.
      - serious
      - Decks set gmin and abstol to 1e-15, start from a nodeset of every LNA node, and print the X guard, which fails the deck when XP is more than 5 mV from LSN or XN from LSP.
-     - tests/test_lna_guard.py applies the deliberate-bug patch tests/patches/nodeset_x_zero.patch to a copy. The nodeset alone does not move the operating point, so the patch also opens the pseudo-resistor path to X.
+     - The lna_op bench prints the X guard from one operating point at code 8, held by the project's row x_guard (5 mV or less) at every corner: 2.15, 1.22 and 3.48 mV at typical, slow and fast (lna_op bench, extracted LNA leaves). The planted fault tests/faults/string_end_open.patch leaves the far end of the XP string unconnected, and the row then reads 568.5, 379.8 and 683.2 mV.
    * - DR-5
      - The thin-oxide PMOS pair can leak far more than a tenth of the element's forward current through its gates.
      - serious
@@ -127,3 +127,108 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - serious
      - benches/settle.py takes the final value over the last 20 us of each start and fails a node whose drift there exceeds the 10 mV band.
      - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables. The integrator common modes are judged on their mean over 64 clocks, because they move 10 to 20 mV from clock to clock with the bitstream; tests of the mean give a known answer, a clock ripple that reads late unless averaged, a ramp that stays unsettled when averaged, and bad options that fail.
+
+Review of the drawn core
+------------------------
+
+The landing with the six LNA leaves drawn was run and read: a clean-clone CI run on a shared machine, the lna, start-up and channel benches alone at one corner each, three stress cases on the extracted LNA, and a reading of the GDS, the finger merge, the own rule checks, the tests and the continuation code (RV-1 to RV-15). A reading of the plan for the parts still to build, by hand estimates only, added DR-19 to DR-23. RV-8 to RV-10 (matching of the drawn core) are repaired with the decimator's sign-off, and DR-20, DR-21 and DR-23 with the model and the trim script, so their rows name no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - RV-1
+     - The channel and start-up benches took 24 and 19 CPU minutes a run against their 30-minute limit, and timed out on a shared machine.
+     - fatal
+     - The channel bench ends at 321.5 us, after ten words. The start-up bench runs the blocks without a clock in one transient at codes 0 and 15, and the clocked modulator in a run of 80 us of its own. Both print a progress line after each run, which ``make demo`` follows.
+     - @CI-RV1@
+   * - RV-2
+     - benches/continuation.py checked a run's log only when the run did not stop, so an error line before a stop was kept.
+     - serious
+     - Every run's log is checked. After a stop only the four lines that ngspice prints for an aborted transient in batch mode are allowed.
+     - tests/test_continuation.py: a stand-in simulator whose log holds an error line before its stop, and one without a stop, fail the loop.
+   * - RV-3
+     - Nothing compared the decimator's replayed edges with the replay given, or checked the joined streams, and a restart moved the integrators off their loop.
+     - serious
+     - The loop fails on a replay count other than the edges given, on a missing bit at any clock period and on words not 64 periods apart. The channel bench prints the largest deviation of its words from the ideal loop, which takes in the words that hold a restart.
+     - tests/test_continuation.py: a short replay, a replay where none was given and a missing bit fail. @CI-RV3@
+   * - RV-4
+     - The restart loops had no test.
+     - minor
+     - One loop serves the channel bench and the start-up bench's clocked run, with the simulator passed in.
+     - tests/test_continuation.py: with stops at given instants the joined bits and words equal an unstopped run's, each continuation starts two whole periods before its stop, and a stop in the first 2 us or within the periods backed up is run again with a smaller step.
+   * - RV-5
+     - noise.py used a 12.5 fF placeholder when it could not read the integrator's capacitors, printed a figure and exited 0.
+     - serious
+     - The capacitors are read before the simulation, and a missing or unreadable file fails the bench with no figure.
+     - tests/test_noise.py: an integrator file missing or without capacitors fails with nothing printed; read_spectrum on a file with unequal input and output columns gives the known density, gain and rms; a stubbed run gives the known figures.
+   * - RV-6
+     - settle.py printed -1000000 and exited 0 when no column was judged, and startup.py read a saved row without v(settle) as SETTLE low.
+     - minor
+     - A table with no column to judge fails. The start-up bench no longer continues a run with SETTLE in it, and the channel bench refuses a saved row without v(settle), or with SETTLE in the other state than the continued deck assumes.
+     - tests/test_settle.py: a table of only the differential output and SETTLE fails. tests/test_channel.py: a row without v(settle), and rows with SETTLE high after the release or low before it, fail.
+   * - RV-7
+     - tests/test_lna_guard.py ran signoff itself, and its patch was named for a zero nodeset while the open string tripped the guard.
+     - minor
+     - The lna_op bench prints the guard from the operating point alone, the project's row x_guard holds it to 5 mV, and the [[fault]] tests/faults/string_end_open.patch leaves the far end of the XP string open. The old test and patch are removed.
+     - The fault fails x_guard: 568.5, 379.8 and 683.2 mV at typical, slow and fast against 2.15, 1.22 and 3.48 mV clean (lna_op bench on patched and clean copies, extracted LNA leaves).
+   * - RV-8 to RV-10
+     - The drawn current-source, cascode and CMFB pairs of lna_ota, the pseudo_res replica and the lna_caps feedback units are not matched by placement.
+     - serious, minor, minor
+     - Not repaired yet; they are taken up with the decimator's sign-off and listed in signoff/pending.
+     - None yet.
+   * - RV-11
+     - spice/lna.sp had no wiring load on XP and XN.
+     - minor
+     - 10 fF from each X to VSS (about 150 um of wire), and 0.05 fF from each X to each output (one crossing each), so the net X-to-output coupling stays at the array's 0.32 fF.
+     - lna bench: 40.57, 40.55 and 40.61 dB, 7118, 6670 and 7657 Hz, guard 2.49, 1.28 and 3.47 mV at typical, slow and fast; noise 4.60, 4.37 and 4.94 uVrms; stability at slow within 0.03 degrees of its figures before (signoff sim on the working tree, extracted LNA leaves).
+   * - RV-12
+     - pseudo_res_r.sp simulated one element and printed five times its resistance.
+     - minor
+     - The deck simulates the string of five, wired as in spice/lna.sp.
+     - signoff run signoff/pseudo_res.toml: SIGNOFF PASS, 14.45, 14.14 and 13.92 GOhm at typical, slow and fast (extracted). tests/test_layout_benches.py tells the string from one element on a stand-in whose hold switch leaks.
+   * - RV-13
+     - The layout notes put the lna_ota ports and picture under hp_bias, and the crossings notes named a make target that does not exist.
+     - minor
+     - Both corrected (``make crossing-logs``).
+     - Reading.
+   * - RV-14
+     - Integrator 1's output common mode sat at 0.48 to 0.53 V and integrator 2's at 0.62 to 0.67 V in the channel bench.
+     - minor
+     - Most of the offset is the channel deck's own. Its damped trapezoidal integration at reltol 1e-3 with 20 ns steps misplaces the charge of the common-mode loop's floating nodes by up to 60 mV, while gear at reltol 1e-4 with 5 ns steps and gear at 1e-5 with 2 ns steps agree within 1 mV. With accurate integration the common mode still stepped 40 to 50 mV between phases, because the PMOS of each transmission gate on the CMC side barely conducts near 0.25 V and its gate edge outweighed the NMOS charge. Each of those four switches is now an NMOS and a PMOS of 0.5 um.
+     - Modulator with clock_gen, gear at reltol 1e-4, schematic: 0.556 to 0.588 V in every phase at slow, against 0.529 to 0.587 V before (modulator design notes, Integrator common modes). integrator_pm and integrator_cm_pm at slow 78.90 and 72.88 degrees with the new switches. The channel bench prints both common modes over the words after the release. @CI-RV14@
+   * - RV-15
+     - Single words of the channel bench sat 6.5 to 10.6 mV off the ideal loop, after wrong decisions at a near-zero comparator input.
+     - serious
+     - @RV15-FIX@
+     - @CI-RV15@
+   * - DR-19
+     - The plan's CPU table summed to 245 CPU minutes.
+     - fatal
+     - Bench lengths as in RV-1, with the agreement bench still to come.
+     - @CI-DR19@
+   * - DR-20
+     - A linear LNA in the model cannot see the output stage's HD3, so no OTA fault could move the SNDR.
+     - serious
+     - A cubic output term fitted to lna_thd at 2 and 4 mV, with the model.
+     - Not built yet (signoff/pending, model and sndr).
+   * - DR-21
+     - The trim script could take a doubled or halved tone as a valid band-pass and a code outside 0 to 15.
+     - serious
+     - Codes outside 0 to 15 are refused and captures last 0.1 s, with the trim script.
+     - Not built yet (signoff/pending, trim_script).
+   * - DR-22
+     - A fit without the upper edge's decay reads 0.16 to 0.55 dB low over 9 to 20 words.
+     - serious
+     - benches/words.py fits a second decay at the time constant of a 7 kHz upper edge.
+     - tests/test_words.py: words typed out through the decimator's sinc3 from a 40 dB LNA with 200 Hz and 7 kHz edges read 39.344 dB within 0.002 dB at zero phase and at a peak, 6.02 dB more at twice the amplitude, and within 0.05 dB for edges of 6.7 and 7.7 kHz. The channel deck run to 541.5 us at typical gave 39.993 dB over 21 words and 39.947 dB over the first ten (simulation time notes, Bench lengths).
+   * - DR-23
+     - The CI corners sit at other supplies and temperatures than the 37 C and 1.2 V at which the code is chosen.
+     - minor
+     - The trim bench will measure the element's I-V and the code-8 corner at 37 C and 1.2 V itself.
+     - Not built yet (signoff/pending, trim_script).

@@ -1,26 +1,19 @@
 import argparse
 import math
 
-REFERENCE_SPAN = 0.6
+from modulator import REFERENCE_SPAN, Modulator
 
 
 def run_loop(inputs, gain1, gain2, feedback2):
-    v1 = 0.0
-    v2 = 0.0
-    decision = 1.0
+    modulator = Modulator(input_gain_1=gain1, reference_gain_1=gain1, input_gain_2=gain2,
+                          reference_gain_2=feedback2)
     bits = []
     v1_peak = 0.0
     v2_peak = 0.0
     for u in inputs:
-        # integrator 1 transfers on P2 with the decision latched one cycle before
-        v1 += gain1 * (u - REFERENCE_SPAN * decision)
-        v1_peak = max(v1_peak, abs(v1))
-
-        # integrator 2 samples v1 on P2 and transfers on P1, the comparator fires after
-        v2 += gain2 * v1 - feedback2 * REFERENCE_SPAN * decision
-        v2_peak = max(v2_peak, abs(v2))
-        decision = 1.0 if v2 >= 0.0 else -1.0
-        bits.append(decision)
+        bits.append(float(modulator.period(u)))
+        v1_peak = max(v1_peak, abs(modulator.v1))
+        v2_peak = max(v2_peak, abs(modulator.v2))
     return bits, v1_peak, v2_peak
 
 

@@ -35,7 +35,7 @@ vsn XN SXN 0
 xsp SXP LSN SETTLE VSS settle_switch
 xsn SXN LSP SETTLE VSS settle_switch
 
-* estimated loads of the wiring between the leaves, which is not drawn; lna_caps carries those of x and the outputs
+* estimated loads of the wiring between the leaves, which is not drawn; lna_caps carries only the wiring inside the array
 cwlsp LSP VSS 5f
 cwlsn LSN VSS 5f
 cwmp1 MP1 VSS 1f
@@ -46,4 +46,14 @@ cwmp3 MP3 VSS 1f
 cwmn3 MN3 VSS 1f
 cwmp4 MP4 VSS 1f
 cwmn4 MN4 VSS 1f
+
+* x routes to the ota gates, the first elements and the settle switches, about 150 um at 65 to 75 aF/um
+cwxp XP VSS 10f
+cwxn XN VSS 10f
+
+* one crossing of each output route, which adds as much to cf as it takes, so x keeps the array's net 0.32 fF
+cwxpon XP OUTN 0.05f
+cwxpop XP OUTP 0.05f
+cwxnop XN OUTP 0.05f
+cwxnon XN OUTN 0.05f
 .ends

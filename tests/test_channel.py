@@ -83,3 +83,25 @@ def test_a_continuation_before_the_release_keeps_settle_high_and_the_tone_waitin
     assert "vtone tone 0 sin(50m 2m 2.5k 49.687500u)\n" in text
     with pytest.raises(channel.SimulationError):
         channel.deck(template, 3 * channel.PERIOD, 541.5e-6, "20n", [], "", "")
+
+
+def test_a_continuation_needs_settle_in_its_saved_row():
+    before, after = 100 * channel.PERIOD, 400 * channel.PERIOD
+    channel.settle_state([".ic v(xchan.xlna.xp) = 0.33", ".ic v(settle) = 1.2"], before, 1.2)
+    channel.settle_state([".ic v(settle) = 0.001"], after, 1.2)
+    for cards, start in (([".ic v(xchan.xlna.xp) = 0.33"], before), ([".ic v(settle) = 0.001"], before),
+                         ([".ic v(settle) = 1.2"], after)):
+        with pytest.raises(channel.SimulationError):
+            channel.settle_state(cards, start, 1.2)
+
+
+def test_word_means_start_at_the_release():
+    import numpy
+    release = channel.RELEASE_PERIODS * channel.PERIOD
+    times = numpy.arange(1000) * channel.PERIOD
+    values = numpy.where(times < release, 9.0, 0.5) + (numpy.arange(1000) % 2) * 0.2
+    means = channel.word_means(times, values, release)
+    assert len(means) == (1000 - channel.RELEASE_PERIODS) // 64
+    assert means == pytest.approx(0.6)
+    with pytest.raises(channel.SimulationError):
+        channel.word_means(times[:300], values[:300], release)

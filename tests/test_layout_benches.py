@@ -55,3 +55,10 @@ def test_code_deck_follows_twelve_plus_code(tmp_path):
 def test_missing_cell_gives_no_figure(deck, tmp_path):
     result, figures = run(deck, None, tmp_path)
     assert not figures
+
+
+def test_string_deck_wires_the_five_elements_to_the_follower(tmp_path):
+    # halves of 2.5 GOhm with 100 GOhm from each midpoint to LS, solved as a ladder;
+    # one element stepped alone and multiplied by five would read 24.70
+    _, figures = run("pseudo_res_r.sp", "pseudo_res_hold_standin.sp", tmp_path)
+    assert figures["string_gohm"] == pytest.approx([18.137], rel=1e-3)

@@ -68,3 +68,52 @@ def test_garbled_spectrum_fails():
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(ValueError):
         noise.read_spectrum(tmp_path / "spectrum.txt")
+
+
+def test_spectrum_columns_known_answer():
+    # input noise 30 nV/rtHz at 1 kHz falling as 1/rtf, output noise 95 / sqrt(1 + (f / 7 kHz)^2) times it
+    freq, density, gain = noise.read_spectrum(CASES / "noise_spectrum.txt")
+    assert freq[0] == pytest.approx(500) and freq[-1] == pytest.approx(5e3)
+    assert np.interp(1e3, freq, density) == pytest.approx(30e-9, rel=1e-3)
+    assert np.interp(1e3, freq, gain) == pytest.approx(95 / np.sqrt(1 + (1 / 7) ** 2), rel=1e-4)
+    assert noise.integrate_rms(freq, density, 500, 5e3) == pytest.approx(30e-9 * np.sqrt(1e3 * np.log(10)), rel=1e-3)
+
+
+def fake_simulation(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "37")
+    monkeypatch.setattr(noise, "noise_deck", lambda temp, vdd: "")
+
+    def run(name, text):
+        (tmp_path / "spectrum.txt").write_text((CASES / "noise_spectrum.txt").read_text())
+        return ""
+    monkeypatch.setattr(noise.lna_deck, "run", run)
+
+
+def test_bench_figures_known_answer(monkeypatch, tmp_path, capsys):
+    fake_simulation(monkeypatch, tmp_path)
+    monkeypatch.setattr(noise, "INTEGRATOR", CASES / "noise_integrator.sp")
+    assert noise.main() == 0
+    output = capsys.readouterr().out
+    sampling = 1.5e-3 * 2.83e-6 ** 2 + 40e-12 * 4 * 2.83e-6
+    dac = 1.5e-3 * 4e-6 * 2e-6 + 40e-12 * 2 * 6e-6
+    lna = 30e-9 * np.sqrt(1e3 * np.log(10))
+    ktc = np.sqrt(4 * 1.380649e-23 * 310.15 * (1 / sampling + 1 / dac) * 4500 / 1.6e6) / (95 / np.sqrt(1 + (1 / 7) ** 2))
+    figures = dict(line.split(" = ") for line in output.splitlines())
+    assert float(figures["lna_uvrms"]) == pytest.approx(lna * 1e6, abs=2e-3)
+    assert float(figures["ktc_uvrms"]) == pytest.approx(ktc * 1e6, abs=2e-3)
+    assert float(figures["irn_uvrms"]) == pytest.approx(np.hypot(lna, ktc) * 1e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "no_capacitors"])
+def test_bench_without_integrator_capacitors_fails(monkeypatch, tmp_path, capsys, case):
+    fake_simulation(monkeypatch, tmp_path)
+    integrator = tmp_path / "integrator.sp"
+    if case == "no_capacitors":
+        text = (CASES / "noise_integrator.sp").read_text()
+        integrator.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xc")) + "\n")
+    monkeypatch.setattr(noise, "INTEGRATOR", integrator)
+    assert noise.main() != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "integrator" in output.err

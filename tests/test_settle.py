@@ -262,3 +262,39 @@ def test_bad_average_fails(tmp_path, option):
     ripple_table(tmp_path)
     result = run(tmp_path, "startup.txt", "first:0,200e-6", "--average", option)
     assert result.returncode != 0
+
+
+def test_table_without_a_judged_column_fails(tmp_path):
+    time = np.linspace(0, 200e-6, 641)
+    settle_high, differential = start_up(time, 80e-6, 0.0, 0.0)
+    write_table(tmp_path / "startup.txt", ["dm", "settle"], time, [differential, settle_high])
+    (tmp_path / "words.txt").write_text("".join(f"{moment * 1e9:.3f} {word}\n" for moment, word in WORDS))
+    result = run(tmp_path, *ARGUMENTS)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+    assert "no column to judge" in result.stderr
+
+
+FIRST_WORD = ["startup.txt", "run:0,200e-6", "--differential", "dm", "--settle", "settle", "--first-word-after"]
+
+
+def test_first_word_without_words_known_answer(tmp_path):
+    write_start_up(tmp_path, 2e-3, 20e-3, [])
+    result = run(tmp_path, *FIRST_WORD, "60e-6")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "run_first_word_us") == pytest.approx(140, abs=0.5)
+    assert figure(result.stdout, "run_first_word_error_mv") == pytest.approx(20 * np.exp(-60 / 30), rel=0.05)
+    assert "run_first_word_mv" not in result.stdout
+    early = run(tmp_path, *FIRST_WORD, "30e-6")
+    assert figure(early.stdout, "run_first_word_error_mv") == pytest.approx(20 * np.exp(-30 / 30), rel=0.05)
+
+
+@pytest.mark.parametrize("after", ["130e-6", "0", "-1e-6"])
+def test_first_word_after_the_table_or_not_after_the_fall_fails(tmp_path, after):
+    write_start_up(tmp_path, 2e-3, 20e-3, [])
+    assert run(tmp_path, *FIRST_WORD, after).returncode != 0
+
+
+def test_words_and_first_word_after_exclude_each_other(tmp_path):
+    write_start_up(tmp_path, 2e-3, 20e-3, WORDS)
+    assert run(tmp_path, *ARGUMENTS, "--first-word-after", "60e-6").returncode != 0

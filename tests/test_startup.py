@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -73,12 +74,27 @@ def test_pwl_seen_from_a_continuation():
         startup.shift_pwl("vx a 0 pwl(0 0 {nothing} 1)", 1e-6, params)
 
 
-def test_continued_deck_keeps_settle_high_where_it_was():
-    text = ("t\nvdd vdd 0 pwl(0 0 {ramp} {vdd})\nasettle [settle_d] [settle] logic_out\n"
-            ".control\ntran 312.5n 310u 0 20n uic\n.endc\n")
-    continued = startup.continued_deck(text, 20e-6, 310e-6, "17n", [".ic v(a) = 1"], {"ramp": 10e-6, "vdd": 1.2}, True)
-    assert "asettle [settle_n_d] [settle] logic_out_inverted\n" in continued
-    assert "tran 312.5n 290.000000u 0 17n\n" in continued
+def test_continued_deck_sets_the_state_and_shifts_the_ramp():
+    text = ("t\nvdd vdd 0 pwl(0 0 {ramp} {vdd})\n.control\ntran 312.5n 80u 0 20n uic\n.endc\n")
+    params = {"ramp": 10e-6, "vdd": 1.2}
+    continued = startup.continued_deck(text, 5e-6, 80e-6, "17n", [".ic v(a) = 1"], params)
+    assert "vdd vdd 0 pwl(0 0.6 5e-06 1.2)\n" in continued
+    assert "tran 312.5n 75.000000u 0 17n\n" in continued
     assert ".ic v(a) = 1\n.control" in continued
-    low = startup.continued_deck(text, 20e-6, 310e-6, "20n", [], {"ramp": 10e-6, "vdd": 1.2}, False)
-    assert "asettle [settle_d] [settle] logic_out\n" in low
+    first = startup.continued_deck(text, 0.0, 80e-6, "14n", [], params)
+    assert "tran 312.5n 80.000000u 0 14n uic\n" in first and ".ic" not in first
+    with pytest.raises(startup.SimulationError):
+        startup.continued_deck(text.replace(" uic", ""), 5e-6, 80e-6, "17n", [], params)
+
+
+def test_settle_falls_as_the_decimator_times_it():
+    # the 256th rising clk edge after rst_n, and again after EN, are both high
+    body = (startup.ROOT / "benches" / "startup.sp").read_text()
+    params = startup.parameters(body)
+    period = startup.PERIOD
+    first_edge = math.ceil(params["release"] / period + 1e-9) * period
+    assert params["settle_fall"] == pytest.approx(first_edge + 255 * period, abs=1e-12)
+    assert params["settle_fall"] == pytest.approx(90.3125e-6, abs=1e-12)
+    first_edge = math.ceil((params["en_rise"] + 10e-9) / period) * period
+    assert params["settle_refall"] == pytest.approx(first_edge + 255 * period, abs=1e-12)
+    assert params["settle_refall"] + startup.FIRST_WORD_AFTER < startup.times(body)["stop"]

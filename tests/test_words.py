@@ -70,3 +70,27 @@ def test_release_is_required():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["words_sinc3_40db.txt", "words_sinc3_40db_peak.txt"])
+def test_sinc3_words_with_both_decays(name):
+    # 40 dB mid-band, 200 Hz and 7 kHz edges, sinc3 droop: 39.344 dB at 2.5 kHz
+    assert figures(CASES / name)["gain_db"] == pytest.approx(39.3437, abs=0.002)
+
+
+def test_sinc3_words_double_amplitude():
+    assert figures(CASES / "words_sinc3_46db.txt")["gain_db"] == pytest.approx(39.3437 + 6.0206, abs=0.002)
+
+
+def test_edge_of_another_process():
+    # edges of 6.7 and 7.7 kHz fitted with the 7 kHz default
+    assert figures(CASES / "words_sinc3_40db_slow_edge.txt")["gain_db"] == pytest.approx(39.2990, abs=0.06)
+    assert figures(CASES / "words_sinc3_40db_fast_edge.txt", "--corner", 230)["gain_db"] \
+        == pytest.approx(39.4209, abs=0.06)
+    assert figures(CASES / "words_sinc3_40db_slow_edge.txt", "--edge", 6.7e3)["gain_db"] \
+        == pytest.approx(39.2990, abs=0.002)
+
+
+def test_without_the_edge_decay_the_short_window_reads_low():
+    # an edge far above the band leaves the upper edge's start transient to the other terms
+    assert figures(CASES / "words_sinc3_40db.txt", "--edge", 200e3)["gain_db"] < 39.3437 - 0.1

@@ -234,23 +234,43 @@ Continuation after a stop
 
 Since the stop leaves the last accepted point intact, the channel bench continues from it.
 benches/channel.py runs benches/channel.sp, which saves every node voltage at every clock
-period start (``option interp`` with a 312.5 ns output step, about 21 MB a run). After a
-stop at T it starts a new ngspice run at the clock period start two periods before T: every
-circuit node gets its saved voltage by .ic, the operating point fills in the device-internal
-nodes, the supply and reset sources take their final values, and the tone source its phase
-at that instant. The co-simulated decimator first replays, a femtosecond a half period, the
-rst_n, EN and BS values that the earlier runs logged at each rising CLK edge before the
-restart, so its counters and filter hold what they held. The words and logged bits of each
-run are kept up to the next run's start. d_cosim starts every output low, so
-the wrapper gives SETTLE in both senses, and a run continued before the release drives the
-SETTLE switches from the inverted one through an inverting bridge, so that SETTLE stays high
-from the first instant. A stop within the first 2 us starts the run again from the
-beginning with a smaller largest step.
+period start (``option interp`` with a 312.5 ns output step). After a stop at T it starts a
+new ngspice run at the clock period start two periods before T: every circuit node gets its
+saved voltage by .ic, the operating point fills in the device-internal nodes, the supply and
+reset sources take their final values, and the tone source its phase at that instant. The
+co-simulated decimator first replays, a femtosecond a half period, the rst_n, EN and BS
+values that the earlier runs logged at each rising CLK edge before the restart, so its
+counters and filter hold what they held. The words and logged bits of each run are kept up to
+the next run's start. d_cosim starts every output low, so the wrapper gives SETTLE in both
+senses, and a run continued before the release drives the SETTLE switches from the inverted
+one through an inverting bridge, so that SETTLE stays high from the first instant. A stop
+within the first 2 us, or one within the two periods backed up, is run again from the same
+start with the next smaller largest step (20, 17, 14 and 11 ns). Each run lives in a folder of
+its own. The start-up bench's clocked run continues in the same way, without a decimator.
 
-Two checks on the continuation: the decimator wrapper replayed 300 edges of a logged run
-in Icarus and gave the same three words as the run itself; and in the first continuation
-of the typical run (from 146.25 us) the three BS decisions before the old stop matched the
-stopped run's decisions.
+Every run is refused on these grounds, whether it stopped or not:
+
+- an error line in its log other than the four lines that ngspice prints after an aborted
+  transient in batch mode, or a non-zero exit without a stop;
+- saved rows that end before the stop's clock period, or, for a run that did not stop,
+  anywhere but at the deck's end;
+- a replay count in the decimator's word log ("# replayed N edges") other than the number of
+  edges that the run was given, or one where none was given;
+- joined logs that miss a bit at any clock period, or whose words are not exactly 64 periods
+  apart;
+- a saved row without v(settle), or with SETTLE in the other state than the continued deck
+  assumes (high before the release, low after).
+
+tests/test_continuation.py drives the loop with a stand-in simulator that stops at given
+instants and logs one bit a period and a word every 64: the joined stream equals an
+unstopped one, each continuation starts two whole periods before its stop, a stop in the first
+2 us or within the periods backed up is run again with a smaller step, and an error line, a
+short replay, a missing bit and too many stops each fail.
+
+Two checks on the replay were made when it was written: the decimator wrapper replayed 300
+edges of a logged run in Icarus and gave the same three words as the run itself, and in the
+first continuation of the typical run (from 146.25 us) the three BS decisions before the old
+stop matched the stopped run's decisions.
 
 Options of the channel deck
 ---------------------------
@@ -273,8 +293,80 @@ Each string now has five pseudo-resistor elements, and each element carries a
 hold switch and a sink of four stacked units, so the LNA holds ten elements
 of eleven devices each where it held six of seven. In the CI run of revision
 890fa90 the channel bench took 1427, 1383 and 1446 CPU seconds at typical,
-slow and fast (1504, 1474 and 1565 in that of revision 5132172), against
-1184, 1127 and 1112 in the CI run of revision 940f816, and the start-up
-bench 1085 to 1187 CPU seconds for its 420 us against 767 to 834 for
-380 us. The channel run at slow therefore exceeds the plan's 20 CPU
-minutes, and the whole CI run took 154.0 of its 180 CPU minutes. This is listed in signoff/pending (cpu_budget).
+slow and fast for 541.5 us (1504, 1474 and 1565 in that of revision 5132172),
+against 1184, 1127 and 1112 in the CI run of revision 940f816, and the start-up
+bench 1085 to 1187 CPU seconds for its 420 us against 767 to 834 for 380 us.
+In a clean-clone CI run on a machine shared with other simulations every
+channel and start-up run then timed out at 30 minutes.
+
+Bench lengths
+-------------
+
+Every bench run must end within half of its time limit in CPU time, so that a machine twice as
+busy does not time it out, and the whole CI run must stay within 180 CPU minutes. Each
+whole-channel run therefore takes at most 15 CPU minutes at every corner.
+
+The channel bench still powers the whole channel up from a discharged state and reaches its
+words. It ends at 301.5 us, 300.5 us after the supply ramp, after nine words. The same deck
+run to 541.5 us took 1370 CPU seconds at typical in six continuations (2.53 CPU seconds a
+simulated microsecond), and gave 39.993 dB over its 21 words and 39.945 dB over the first
+nine with the fit of both decays (channel bench at typical, extracted LNA leaves, run outside
+CI on the revision before this change). The short window thus reads 0.048 dB below the full
+tone period. A first cut ended at 321.5 us after ten words, which gave 39.947 dB on the same
+run. At fast it took 736 CPU seconds in two continuations and gave 40.131 dB, but at slow it
+took 911 CPU seconds without a stop, above the 900 of the limit, so the bench now ends one
+word earlier.
+
+The start-up bench no longer runs the whole channel twice. The blocks without a clock
+(bias_gen, hp_bias and the LNA core, with integrator 1's sampling capacitors as their
+equivalent load and SETTLE driven as the decimator times it) start from a discharged state
+at codes 0 and 15 in one transient of 420 us without clock edges, which took 55 CPU seconds
+at typical. The clocked modulator with its clock generator and bias starts from a discharged
+state in a run of its own of 80 us, which took 74 CPU seconds at typical without a stop
+(start-up bench at typical, extracted LNA leaves).
+
+Cheaper timepoints
+------------------
+
+A 20 us slice of the channel deck from power-up at typical (extracted LNA leaves, the deck's
+own options, ``rusage all``) took 43.3 s of analysis, of which 37.4 s went to loading the
+matrix, that is to evaluating the devices, for 3952 accepted and 530 rejected timepoints and
+23867 Newton iterations. The solver and the iteration limit do not bound the cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Analysis (s)
+     - Accepted timepoints
+     - Rejected timepoints
+     - Newton iterations
+   * - the deck's options
+     - 43.3
+     - 3952
+     - 530
+     - 23867
+   * - KLU in place of Sparse
+     - 45.3
+     - 3956
+     - 531
+     - 24093
+   * - itl4 of 20 in place of 10
+     - 45.5
+     - 3952
+     - 530
+     - 23867
+   * - itl4 of 40
+     - 43.5
+     - 3952
+     - 530
+     - 23867
+
+The rejected timepoints are therefore rejected on their truncation error, not on Newton's
+iteration limit, and KLU leaves the device evaluation, which is 86 % of the time, as it is.
+
+Loosening reltol to 2e-3 cut the Newton iterations of the slice by 16 % (19985 against 23867)
+and the whole run at slow from 913 to 706 CPU seconds, but that run ended with d_cosim's
+'time reversal' errors at two word strobes (260.94 and 320.94 us): ngspice rejected a
+timepoint after the co-simulated decimator had already advanced past it, so the decimator may
+have clocked an edge twice. The bench refuses such a run, and the deck keeps reltol 1e-3.

@@ -115,7 +115,7 @@ when every LNA leaf but lna_caps and settle_switch was a schematic.
 Results
 -------
 
-The first run below is ``make crossings-logs`` with five jobs on revision
+The first run below is ``make crossing-logs`` with five jobs on revision
 15e4ae9 (held midpoints, replica at three times the element's density,
 stacked sink, five elements a string), in which every one of the 40 runs
 ended with exit status 0 and every row holds at every crossing.

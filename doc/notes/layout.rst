@@ -243,6 +243,21 @@ ntap1 under its rail. ``make rules`` finds no N+ area farther than 20 um
 from a substrate tie.
 
 .. list-table:: Ports of lna_ota
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - VDD, OUTP, OUTN
+     - Metal2
+   * - VSS, SENSEP, SENSEN, IB
+     - Metal1
+   * - INP, INN, VCM, VBL
+     - Metal3
+
+.. figure:: ../layout_lna_ota.png
+
+   lna_ota as drawn (``make plots`` from ``build/gds/lna_ota.gds``).
+
 hp_bias
 ~~~~~~~
 
@@ -287,16 +302,26 @@ the gate of M7. The cell is 122.5 um by 82.9 um.
 
    * - Port
      - Layer
-   * - VDD, OUTP, OUTN
+     - Place
+   * - IB_HP
      - Metal2
-   * - VSS, SENSEP, SENSEN, IB
+     - spine left of the array
+   * - VSS
      - Metal1
-   * - INP, INN, VCM, VBL
-     - Metal3
+     - spine at the far left
+   * - VDD
+     - Metal2
+     - spine left of the PMOS rows
+   * - TRIM0 to TRIM3, EN
+     - Metal1
+     - gate pads below M8 to M12
+   * - PR_BIASP, PR_BIASN
+     - Metal2
+     - spines right of the rows
 
-.. figure:: ../layout_lna_ota.png
+.. figure:: ../layout_hp_bias.png
 
-   lna_ota as drawn (``make plots`` from ``build/gds/lna_ota.gds``).
+   hp_bias as drawn (``make plots`` from ``build/gds/hp_bias.gds``).
 
 level_shift
 ~~~~~~~~~~~
@@ -322,26 +347,6 @@ The cell is 81.2 um by 52.1 um.
 .. figure:: ../layout_level_shift.png
 
    level_shift as drawn (``make plots`` from ``build/gds/level_shift.gds``).
-     - Place
-   * - IB_HP
-     - Metal2
-     - spine left of the array
-   * - VSS
-     - Metal1
-     - spine at the far left
-   * - VDD
-     - Metal2
-     - spine left of the PMOS rows
-   * - TRIM0 to TRIM3, EN
-     - Metal1
-     - gate pads below M8 to M12
-   * - PR_BIASP, PR_BIASN
-     - Metal2
-     - spines right of the rows
-
-.. figure:: ../layout_hp_bias.png
-
-   hp_bias as drawn (``make plots`` from ``build/gds/hp_bias.gds``).
 
 pseudo_res in the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,15 +381,12 @@ netlist.
 Results
 -------
 
-``signoff run signoff/lna_caps.toml``, ``signoff run
-signoff/settle_switch.toml`` and ``signoff run signoff/pseudo_res.toml``
-pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
-PASS). So does ``signoff run signoff/lna_ota.toml``. ``signoff run
-signoff/level_shift.toml`` passes DRC and LVS and fails its row (see Open
-items). The rows run on the extracted netlists.
-signoff/settle_switch.toml``, ``signoff run signoff/pseudo_res.toml`` and
-``signoff run signoff/hp_bias.toml`` pass DRC with the kit's KLayout deck and LVS with Magic and netgen (SIGNOFF
-PASS). Their own rows run on the extracted netlists.
+``signoff run`` on the configuration of each leaf (``signoff/lna_caps.toml``,
+``signoff/settle_switch.toml``, ``signoff/pseudo_res.toml``,
+``signoff/hp_bias.toml``, ``signoff/lna_ota.toml`` and
+``signoff/level_shift.toml``) passes DRC with the kit's KLayout deck and LVS
+with Magic and netgen, and ends with SIGNOFF PASS in the CI run of revision
+890fa90. Their own rows run on the extracted netlists.
 
 .. list-table:: Rows of the drawn leaves (extracted)
    :header-rows: 1
@@ -454,7 +456,13 @@ element's gate sink leave the least room.
 The string row is five elements in series, as in ``spice/lna.sp``, stepped by 2 mV around 0.35 V
 with 100 nA in ideal copies of the two bias diodes of ``hp_bias`` (code 8).
 Its limits are the 100 to 400 Hz of the high-pass corner with one 49.6 fF
-feedback unit.
+feedback unit. The deck simulates the five elements themselves, with every
+hold switch open on the far end of the string, and gives 14.45, 14.14 and
+13.92 GOhm at typical, slow and fast (``signoff run
+signoff/pseudo_res.toml``, extracted). These lie within 0.04 % of five
+times one element at the same level (the earlier one-element deck with
+``signoff sim`` at each corner, extracted), because no current flows in the
+string at its operating point and every midpoint sits at the X level.
 
 .. list-table:: LNA with the extracted lna_caps and settle_switch
    (``signoff sim signoff/channel.toml lna --corner typ``)

@@ -119,14 +119,59 @@ and is removed, and ``bias_gen`` no longer makes VCML.
    * - lna_caps
      - INP INN XP XN OUTP OUTN VSS
    * - pseudo_res
-     - A B VDD VSS PR_BIASP PR_BIASN
+     - A B LS VDD VSS PR_BIASP PR_BIASN SETTLE
    * - settle_switch
      - A B SETTLE VSS
 
 Probes of other benches use XP, XN, LSP and LSN in the lna subcircuit, and
-G inside the element instances xrp1 to xrp3 and xrn1 to xrn3 (for example
+G inside the element instances xrp1 to xrp5 and xrn1 to xrn5 (for example
 ``v(xchan.xlna.xrp1.g)``). The X guard is the larger of abs(XP - LSN) and
 abs(XN - LSP), 5 mV at most.
+
+The wiring between the leaves is not drawn, so ``spice/lna.sp`` carries an
+estimate of its load. Each X gets 10 fF to VSS for about 150 um of route to
+the OTA gate, the first element and the settle switch, at the 65 to 75 aF/um
+of a narrow Metal2 or Metal3 line in the kit's Magic extraction rules. Each X
+also gets 0.05 fF to each output, for one crossing of each output route.
+Coupling to the feedback output adds to Cf and coupling to the other output
+takes as much from it, so the net coupling stays at the array's 0.494 fF
+less 0.177 fF, 0.32 fF (layout notes, lna_caps), under the 0.5 fF that the
+gain allows. LSP and LSN get 5 fF each and every element midpoint 1 fF.
+
+.. list-table:: lna bench with the X wiring estimate (``signoff sim
+   signoff/channel.toml lna``, extracted LNA leaves), and without it (CI run
+   of revision 890fa90)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - gain_db (39 to 41)
+     - 40.57
+     - 40.55
+     - 40.61
+   * - gain_db without the estimate
+     - 40.57
+     - 40.55
+     - 40.61
+   * - f_high_hz (5300 or more)
+     - 7118
+     - 6670
+     - 7657
+   * - f_high_hz without the estimate
+     - 7128
+     - 6679
+     - 7669
+   * - x_guard_mv (5 or less)
+     - 2.49
+     - 1.28
+     - 3.47
+
+With the estimate the noise bench gives 4.60, 4.37 and 4.94 uVrms at
+typical, slow and fast, and the stability bench at slow gives lna_pm 91.73,
+lna_cm_pm 87.47 and settle_pm 49.29 degrees (``signoff sim``, extracted LNA
+leaves), each within 0.03 of its figure in the CI run of revision 890fa90.
 
 Loaded loop gain
 ----------------
@@ -269,9 +314,39 @@ either lands there or needs minutes. Every LNA deck therefore includes
 ``benches/lna_nodeset.py`` finds by a DC sweep of SETTLE from VDD to 0, each
 step starting from the last (about 75 CPU s). From it the operating point
 converges in 1 to 3 s at typ, slow and fast. The file must be made again
-(``python3 benches/lna_nodeset.py``) after any change of the LNA's cells, and
-``tests/patches/nodeset_x_zero.patch`` with it. The X guard then fails any
-deck whose operating point is not the intended one.
+(``python3 benches/lna_nodeset.py``) after any change of the LNA's cells. The
+X guard then fails any deck whose operating point is not the intended one.
+
+The ``lna_op`` bench solves the operating point alone at code 8 and prints
+the guard as x_guard_mv, even where the operating point fell back to a
+transient one, which is the case the guard exists for. The project's row
+x_guard holds it to 5 mV at every corner. The fault
+``tests/faults/string_end_open.patch`` ends the XP string on a net of its
+own instead of LSN, so that XP has no DC path. Newton, gmin stepping and
+source stepping then fail, and the transient operating point leaves X near
+VSS (XP at 0.11 V and XN at 0.07 V at slow).
+
+.. list-table:: lna_op bench (``signoff sim signoff/channel.toml lna_op``,
+   extracted LNA leaves)
+   :header-rows: 1
+
+   * - Run
+     - typ
+     - slow
+     - fast
+   * - x_guard_mv
+     - 2.15
+     - 1.22
+     - 3.48
+   * - x_guard_mv with the fault
+     - 568.5
+     - 379.8
+     - 683.2
+
+The three runs with the fault take 26 CPU seconds in all. The lna_margin
+bench also reads the guard, but with the fault it stops on the transient
+operating point before it reaches the guard, and its row gets no figure
+(lna_margin bench at slow on a patched copy).
 
 The stability deck (benches/stability_lna.sp) opens the loop between the OTA
 outputs and the rest of the LNA. Its series voltage probes were first 0 V

@@ -4,41 +4,55 @@ Start-up design notes
 Testbench
 ---------
 
-The start-up testbench simulates the whole channel on transistors from a
-discharged state, with the decimator co-simulated in d_cosim. The deck is
-``benches/startup.sp`` and the command bench ``benches/startup.py`` runs it,
-measures it with
-``benches/settle.py``. One transient holds two starts, so that codes 0 and 15
-cost a single run. Every capacitor starts discharged (``uic``), and the
-references, VCM and IBIAS ramp with the supply.
+The start-up testbench times every self-biased block in two transients, both from a
+discharged state (``uic``) with the references, VCM and IBIAS ramped with the supply. The
+command bench ``benches/startup.py`` runs them and measures each with ``benches/settle.py``.
 
-.. list-table:: Sequence of the run
+The blocks without a clock (``benches/startup.sp``) are bias_gen, hp_bias and the LNA with
+its SETTLE switches, loaded by integrator 1's sampling capacitors in their equivalent form
+(50 MOhm between the outputs, because the shorted left plates carry no common mode, and
+12.5 fF from each output to VCM) and by the integrator OTAs' bias diodes. SETTLE comes from a
+source through 1 kOhm and 20 fF, as the decimator's bridge drives it in the channel, and it
+falls exactly when the decimator's sequencer lets it fall, on the 256th rising CLK edge after
+rst_n and EN are both high. tests/test_startup.py checks those instants against that rule.
+One transient holds two starts, so that codes 0 and 15 cost a single run. It has no clock
+edge and took 55 CPU seconds for its 420 us at typical, where the whole channel took 1085 to
+1187 CPU seconds before.
+
+.. list-table:: Sequence of the blocks without a clock
    :header-rows: 1
 
    * - Time (us)
      - Event
    * - 0 to 10
-     - VDD, VREFP, VREFN, VCM and IBIAS ramp from zero, EN follows VDD, code 0
+     - VDD, VCM, IBIAS and SETTLE ramp from zero, EN follows VDD, code 0
    * - 10.5
      - rst_n of the decimator is released
-   * - 90.3
-     - SETTLE falls, 256 clocks later
-   * - 150.5
+   * - 90.3125
+     - SETTLE falls, on the 256th rising CLK edge after rst_n rises
+   * - 150.3125
      - first valid word, three words after SETTLE falls
    * - 225
-     - EN falls, which ends the first start
+     - EN falls, which ends the first start, and SETTLE rises with it
    * - 228
      - TRIM steps from code 0 to code 15 while EN is low
    * - 235
      - EN rises, which begins the second start
    * - 315
      - SETTLE falls
-   * - 375.2
+   * - 375
      - first valid word
    * - 420
      - end of the run
 
-The offset run stops after its first start.
+The clocked modulator (``benches/startup_modulator.sp``) is bias_gen, clock_gen and the
+modulator with its DAC switches, driven from the LNA outputs as they sit while SETTLE is high
+(VCM through 1 kOhm), and loaded with the LNA's and hp_bias's bias diodes. It runs 80 us
+under the channel deck's integration and continues after a 'timestep too small' stop as the
+channel bench does (simulation time notes, Continuation after a stop). It took 74 CPU seconds
+at typical without a stop.
+
+The offset run stops after the first start of the blocks without a clock.
 
 .. list-table:: Probed nodes
    :header-rows: 1
@@ -46,21 +60,21 @@ The offset run stops after its first start.
    * - Column
      - Node
    * - xp, xn
-     - ``xchan.xlna.xp``, ``xchan.xlna.xn``
+     - ``xlna.xp``, ``xlna.xn``
    * - lsp, lsn
-     - ``xchan.xlna.lsp``, ``xchan.xlna.lsn``
+     - ``xlna.lsp``, ``xlna.lsn``
    * - pr_biasp, pr_biasn
-     - ``xchan.pr_biasp``, ``xchan.pr_biasn``
+     - ``pr_biasp``, ``pr_biasn``
    * - g_rp1 to g_rn5
-     - gate G of each element, ``xchan.xlna.xrp1.g`` to ``xchan.xlna.xrn5.g``
+     - gate G of each element, ``xlna.xrp1.g`` to ``xlna.xrn5.g``
    * - lna_cm, lna_dm
-     - mean and difference of ``xchan.outp`` and ``xchan.outn``
-   * - int1_cm, int2_cm
-     - output common mode of each integrator
+     - mean and difference of ``outp`` and ``outn``
    * - ib_lna, ib_hp, ib_int1, ib_int2
-     - bias outputs of ``bias_gen``
+     - bias outputs of ``bias_gen``, in both transients
    * - settle_level
-     - SETTLE, from the decimator
+     - SETTLE
+   * - int1_cm, int2_cm
+     - output common mode of each integrator, in the clocked run
 
 Settling measure
 ----------------
@@ -72,22 +86,22 @@ the node drifts by less than the 10 mV band over that window, taken from a
 least-squares slope. A node that still drifts fails the bench, whatever its
 settling time. Otherwise its settling time is the last sample outside the band
 around the final value, counted from the start of the supply ramp or from EN
-rising. The integrator common modes are judged on their mean over 16 clock
-periods (5 us), because their value at the clock edge moves by 10 to 20 mV
+rising. The integrator common modes are judged on their mean over 64 clock
+periods (one word), because their value at the clock edge moves by 10 to 20 mV
 from clock to clock with the bitstream. Without that mean, the code-15 start
 at fast failed with a least-squares drift of 15.6 mV over its last 20 us
 while the common mode only scattered about a constant level, and the
 code-0 figure at slow fell anywhere from 193 to 225 us from one run to the
 next. The bench prints one figure a node and a start
-(``startup.code0_pr_biasn_us`` for example) and ``startup.settle_us`` as the
-worst of them.
+(``startup.code0_pr_biasn_us`` for example, and ``startup.clocked_int1_cm_us``
+for the clocked run) and ``startup.settle_us`` as the worst of them.
 
 The differential LNA output must stay within 5 mV from 10 us after each start
 until SETTLE falls, so that a positive loop through the SETTLE switches
 (a string from XP to LSP instead of LSN) fails the bench. The first 10 us are
 left out because the OTA is not biased during the supply ramp. At the first
-valid word the differential output must be within the band of its value when
-SETTLE fell. That value is its true final value, because the circuit with
+valid word, three words (60 us) after SETTLE falls, the differential output
+must be within the band of its value when SETTLE fell. That value is its true final value, because the circuit with
 SETTLE closed has the same DC solution as the open one, and the corner's time
 constant is far too long for a window at the end of the run to reach it.
 
