@@ -57,6 +57,12 @@ csettle settle 0 20f
 benergy 0 energy i = -v(vdd) * i(vdd) - 0.9 * i(vrefp) - 0.3 * i(vrefn) - 0.6 * i(vcm)
 cenergy energy 0 1n
 
+* the step is held near 0.1 ns while the comparator regenerates, through the truncation error of a
+* dummy node, because longer trapezoidal steps turn or freeze a latch that starts from a near-zero difference
+bstep stepper 0 v = 0.5 * (1 + tanh((v(vdd) - 0.95 * {vdd}) / 0.01)) * 0.5 * (1 + tanh((v(xchan.p1b) - {vdd} / 2) / 0.05))
++ * exp(-((v(xchan.xmod.cmpp) - v(xchan.xmod.cmpn)) / 0.1) ^ 2) * sin(6.2832 * time / 0.8n)
+cstep stepper 0 1p
+
 .control
 * every node at every clock period start, where a continuation starts from
 save all

@@ -42,6 +42,12 @@ cwoutp outp 0 20f
 cwoutn outn 0 20f
 cbs bs 0 5f
 
+* the step is held near 0.1 ns while the comparator regenerates, through the truncation error of a
+* dummy node, because longer trapezoidal steps turn or freeze a latch that starts from a near-zero difference
+bstep stepper 0 v = 0.5 * (1 + tanh((v(vdd) - 0.95 * {vdd}) / 0.01)) * 0.5 * (1 + tanh((v(p1b) - {vdd} / 2) / 0.05))
++ * exp(-((v(xmod.cmpp) - v(xmod.cmpn)) / 0.1) ^ 2) * sin(6.2832 * time / 0.8n)
+cstep stepper 0 1p
+
 .control
 * every node at every clock period start, where a continuation after a stop starts from
 save all

@@ -205,8 +205,8 @@ The landing with the six LNA leaves drawn was run and read: a clean-clone CI run
    * - RV-15
      - Single words of the channel bench sat 6.5 to 10.6 mV off the ideal loop, after wrong decisions at a near-zero comparator input.
      - serious
-     - @RV15-FIX@
-     - @CI-RV15@
+     - Damped trapezoidal steps longer than about twice the comparator's regeneration time constant turned or froze near-zero decisions (simulation time notes, Decisions at a near-zero input). The channel deck and the start-up bench's clocked run carry a dummy node whose truncation error holds the step near 0.1 ns while the comparator is evaluating and unresolved. The channel bench prints the largest deviation of its words from the ideal loop, held by the project's row loop_error (3 mV), and the comparator testbench prints its decision time 10 uV past its trip points against the time that P2D and the next rising CLK edge allow, held by the project's row comparator_decision at slow.
+     - comparator_decision at slow: a decision in 2.99 ns against 6.60 ns, 3.61 ns of margin (comparator bench, slow, schematic). On the 278 periods from 277.5 to 364.375 us at typical the deck's options gave four sign changes and one decision settling 7.1 ns after P1 fell, and the dummy node none; a 321.5 us run at typical with it followed the loop's difference equations within 0.21 mV in every period (channel testbench, typical, extracted LNA leaves). @CI-RV15@
    * - DR-19
      - The plan's CPU table summed to 245 CPU minutes.
      - fatal

@@ -370,3 +370,373 @@ and the whole run at slow from 913 to 706 CPU seconds, but that run ended with d
 'time reversal' errors at two word strobes (260.94 and 320.94 us): ngspice rejected a
 timepoint after the co-simulated decimator had already advanced past it, so the decimator may
 have clocked an edge twice. The bench refuses such a run, and the deck keeps reltol 1e-3.
+
+Decisions at a near-zero input
+------------------------------
+
+The comparator fires as P1 falls. Both of its outputs first fall together while the input pair
+discharges them, for about 1 ns at typical, and the cross-coupled pair then regenerates their
+difference with a time constant of about 85 to 105 ps at typical. The truncation error check of
+the channel deck sees the common-mode fall and keeps the step near 30 to 60 ps there, but its
+tolerance follows the large capacitor currents of that fall, so once the outputs part it lets the
+step double from one point to the next (62, 124, 248 ps and on). Damped trapezoidal integration
+with xmu 0.45 (the 0.82 damping a step of the stiff nodes above) maps a mode that grows with time
+constant tau onto one that changes sign at every step between about 1.8 tau and 20 tau, and onto
+one that decays at longer steps. When integrator 2 sits near the comparator's trip point, the
+difference is still a few millivolts when the steps pass 1.8 tau, so a long step either turns the
+decision to the other side or holds the latch near its balance point. In the second case BS and
+BSB stand between the rails, both reference switches of each side conduct, and DACP and DACN
+stand between the references while the integrators take their charge. That would give the
+partial reference steps of the periods in RV-15, although no such period occurred in the runs
+below.
+
+Trip points of the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's trip point follows its last decision. After a low decision it turns high only
+when integrator 2 is several millivolts positive, and after a high one it turns low only when
+integrator 2 is as far negative. The comparator itself is symmetric, and the likely cause is the
+SR latch, whose input devices load CMPP and CMPN differently with the state that it holds. That
+cause was not isolated by a run of its own. The near-zero decisions of the channel therefore
+fall near these two points, not near zero. In the saved rows of the baseline run below
+(typical), after a low decision the lowest integrator 2 output decided high was 5.07 mV and the
+highest decided low 6.60 mV. After a high decision the values were -5.72 and -4.63 mV. The
+comparator testbench finds the trip points with the integrator 2 output drawn as 10 kOhm and 50
+fF (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low to high (mV)
+     - High to low (mV)
+   * - slow
+     - 3.805
+     - -3.801
+   * - typ
+     - 5.453
+     - -5.500
+   * - fast
+     - 6.512
+     - -6.559
+
+The loop shapes this hysteresis like any other comparator error, so the cells were not changed.
+
+Baseline run and saved periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel testbench of revision 10e5011 (541.5 us, extracted LNA leaves, the modulator and
+the clock generator on schematics) was run at typical on one thread. It took 1370 CPU seconds in six
+continuations and gave 39.817 dB. Its saved rows were fitted to the loop's difference equations
+over the 1460 periods after the release. Integrator 1 stepped by 0.2483 times the LNA output
+less 0.1493 V times the decision, integrator 2 by 0.4971 times integrator 1 less 0.1494 V times
+the decision before, and no period missed them by more than 0.21 mV (0.05 mV rms). The periods
+of RV-15 at 309.4 and 427.5 us decided cleanly in this run, because a run's timesteps, and with
+them these events, depend on where its continuations start.
+
+The run's fifth continuation (277.5 to 364.375 us, 278 periods) was run again from its own deck
+with only the saved nodes changed, saving the modulator's nodes at every timepoint. It
+reproduced the run exactly (integrator 2 and BS equal at every period start). A decision is
+counted below as a sign change when the difference of CMPP and CMPN changes sign after it has
+passed 10 mV, and as late when BS settles after P2D rises.
+
+.. list-table:: Decisions with a sign change in the baseline run (typical)
+   :header-rows: 1
+
+   * - P1 falls (us)
+     - Integrator 2 (mV)
+     - Last decision
+     - Decided
+     - BS within 10 % of its final level after (ns)
+   * - 287.970
+     - -4.53
+     - high
+     - high
+     - 0
+   * - 325.470
+     - 5.03
+     - low
+     - low
+     - 2.13
+   * - 345.157
+     - 5.91
+     - low
+     - low
+     - 7.14
+   * - 359.845
+     - 6.49
+     - low
+     - low
+     - 0
+
+At 345.157 us the difference alternated in sign at every step, from -6.9 mV to -293 mV over
+ten steps of 0.43 to 1.1 ns, and BS stood between 0.10 and 0.28 V for 7 ns before it
+settled, after P2D had risen. A rerun with fine output from 96.875 us (64 periods, deck's
+options, from the saved state) showed three more sign changes (97.657, 111.407 and 115.470 us,
+integrator 2 at -3.27, -5.50 and -5.91 mV after a high decision). At 111.407 us BS settled
+5.58 ns after P1 fell, and DACP less DACN stood at -0.505 V as P2D rose, against +0.600 V at
+the end of P2.
+
+Each flagged period was rerun from the state saved two periods before, for five periods, with
+the deck's options, with the setting below, and with a largest step of 50 ps as a reference:
+
+.. list-table:: Reruns from two periods before (typical)
+   :header-rows: 1
+
+   * - P1 falls (us)
+     - Deck's options
+     - Setting below
+     - Largest step 50 ps
+   * - 287.970
+     - sign change, turned low
+     - stayed high
+     - stopped on a timestep 1 ns after its start
+   * - 325.470
+     - sign change, stayed low, BS settled in 3.24 ns
+     - turned high in 1.35 ns
+     - turned high in 1.45 ns
+   * - 345.157
+     - sign change, stayed low
+     - turned high in 1.19 ns
+     - turned high in 1.35 ns
+
+With the deck's options these decisions are thus set by the steps rather than by the circuit,
+while the setting below agrees with the 50 ps reference in both periods where that ran.
+
+Settings tried
+~~~~~~~~~~~~~~
+
+Each setting was run on the 64 periods from 96.875 us at typical, from the same saved state.
+The Newton iterations are given because the CPU time scattered by up to 60 % with the load on
+the machine, while the iteration counts did not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Sign changes
+     - Late
+     - Accepted timepoints
+     - Rejected timepoints
+     - Newton iterations
+   * - the deck's options
+     - 3
+     - 1
+     - 4001
+     - 523
+     - 24460
+   * - xtrtol 3
+     - 7
+     - 0
+     - 4905
+     - 1187
+     - 30908
+   * - xtrtol 1
+     - stopped on a timestep 1 ns after its start
+     -
+     -
+     -
+     -
+   * - breakpoints every 0.25 ns from 157 to 160 ns of each period
+     - 0
+     - 0
+     - 6892
+     - 314
+     - 30609
+   * - breakpoints every 0.35 ns from 157.5 to 160.3 ns
+     - stopped on a timestep at a breakpoint (112.035 us)
+     -
+     -
+     -
+     -
+   * - dummy node, 1.2 ns carrier, gated by P1B, 0.2 V width
+     - 0
+     - 0
+     - 4273
+     - 785
+     - 26267
+   * - dummy node, 0.8 ns carrier, gated by VDD and P1B, 0.2 V width
+     - 0
+     - 0
+     - 4324
+     - 839
+     - 26361
+   * - dummy node, 0.8 ns carrier, gated by VDD and P1B, 0.1 V width (proposed)
+     - 0
+     - 0
+     - 4145
+     - 666
+     - 25199
+
+The sign changes under xtrtol 3 fell in the common-mode fall of decisions far from the trip
+point and did not change them. Breakpoints bound the step, but ngspice cuts the step to a tenth
+of the gap after each one and restarts at first order, which costs 70 % more timepoints, and the
+timestep stops of this deck fall on breakpoints.
+
+The proposed setting adds a node whose only load is 1 pF, driven by a behavioral source that
+carries a 0.8 ns sine while VDD is above 95 % of its value, P1B is above VDD/2 and CMPP and CMPN
+are within about 0.1 V of each other. The truncation error of that capacitor then holds the step
+near 0.1 ns, about one regeneration time constant, for exactly as long as the comparator is
+evaluating and unresolved. The source senses its nodes without loading them, so the circuit's
+equations are unchanged. A continuation sets the node by .ic like any other, which was run
+once from a saved state without error.
+
+.. list-table:: The proposed setting on longer stretches
+   :header-rows: 1
+
+   * - Stretch
+     - Setting
+     - Sign changes
+     - Late
+     - Accepted timepoints
+     - Rejected timepoints
+     - Newton iterations
+     - CPU (s)
+   * - typical, 277.5 to 364.375 us
+     - deck's options
+     - 4
+     - 1
+     - 17331
+     - 2395
+     - 107536
+     - 249.0
+   * - typical, 277.5 to 364.375 us
+     - proposed
+     - 0
+     - 0
+     - 17900
+     - 2996
+     - 109996
+     - 250.8
+   * - slow, 10 to 20 us
+     - deck's options
+     - 0
+     - 0
+     - 1950
+     - 279
+     - 12055
+     - 35.1
+   * - slow, 10 to 20 us
+     - proposed
+     - 0
+     - 0
+     - 2304
+     - 434
+     - 13513
+     - 30.4
+   * - fast, 10 to 20 us
+     - deck's options
+     - 0
+     - 0
+     - 2019
+     - 389
+     - 11390
+     - 22.8
+   * - fast, 10 to 20 us
+     - proposed
+     - 0
+     - 0
+     - 2029
+     - 426
+     - 12173
+     - 31.4
+
+The cost was measured on the 20 us slice from power-up of the timed slices above (the deck
+cut short, ``save all`` and ``option interp`` kept, ``rusage all``), each setting twice,
+the runs alternating:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - CPU (s)
+     - Accepted timepoints
+     - Rejected timepoints
+     - Newton iterations
+   * - typ
+     - deck's options
+     - 59.2, 54.0
+     - 3952
+     - 530
+     - 23867
+   * - typ
+     - proposed
+     - 63.4, 55.1
+     - 4171
+     - 710
+     - 25384
+   * - slow
+     - deck's options
+     - 45.3, 49.6
+     - 3877
+     - 547
+     - 24110
+   * - slow
+     - proposed
+     - 59.3, 56.7
+     - 4582
+     - 851
+     - 26900
+
+The slice holds the supply ramp and SETTLE, when the LNA output is near zero and near-trip
+decisions are most frequent, so it costs 6 % more Newton iterations at typical and 12 % at slow,
+against 2 % on the tone stretch above.
+
+The channel testbench of revision 10e5011 with the proposed lines, cut to 321.5 us and run
+outside CI from a copy at typical, took 775.5 CPU seconds in three continuations, that is
+2.41 CPU seconds a simulated microsecond against 2.53 for the baseline run. All of its 756
+periods after 85 us followed the difference equations within 0.21 mV (0.05 mV rms), and its
+near-zero decisions no longer overlap. After a low decision the lowest integrator 2 output that
+decided high was 4.81 mV and the highest that decided low 2.43 mV, and after a high decision the
+values were -3.37 and -4.91 mV, where the baseline run had decided both ways over 1.5 and
+1.1 mV. The trip points inside the channel thus lie below those of the comparator testbench,
+whose source is a resistor rather than the integrator's OTA. The gain was not fitted in that run.
+
+Decision time
+~~~~~~~~~~~~~
+
+The comparator testbench drives a second comparator and SR latch from clock_gen, whose phases
+carry the switches that each phase drives in the modulator, with BS and BSB loaded by the
+reference switches. It first searches both trip points to 4 uV, each decision right after a
+decision the other way at the real clock period, because a search from the operating point or
+at a 20 ns clock period found trip points up to 0.09 mV away at typical. It then decides 10 uV
+past either trip point. The decision time runs from P1 falling through VDD/2 to the later of BS
+and BSB crossing VDD/2, the worse of the two decisions.
+The allowed time runs from the same P1 edge to the first of P2D rising, where integrator 1
+connects its reference plates, and the next rising CLK edge, where the decimator samples BS.
+The testbench uses the same dummy node, gated by both comparators' clocks, so that the
+regeneration is resolved in 0.1 ns steps.
+
+.. list-table:: Comparator testbench (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - decision_ns
+     - allowed_ns
+     - decision_margin_ns
+     - resolve_ns (10 mV)
+     - CPU (s)
+   * - slow
+     - 2.99
+     - 6.60
+     - 3.61
+     - 1.57
+     - 73
+   * - typ
+     - 1.23
+     - 4.49
+     - 3.26
+     - 0.86
+     - 73
+   * - fast
+     - 0.74
+     - 3.32
+     - 2.59
+     - 0.60
+     - 77
+
+The same two decisions at slow with a largest step of 0.1 ns everywhere and no dummy node gave
+2.957 ns, against 2.991 ns. resolve_ns, the 10 mV decision on an ideal clock, moved from 1.53 to
+1.57 ns at slow with the second pair in the same deck, with or without the dummy node, which is
+the scatter of that figure with the timepoints that it shares.

@@ -121,15 +121,67 @@ others, and its figures carry the prefix ``offset_``.
 Results
 -------
 
-The figures below are from the current design, in which each element
-midpoint is held at its follower while SETTLE is high (Design failures,
-Element gates not settled at code 0), with five elements a string, all ten
-element gates probed, and a 420 us run whose code-15 start lasts 185 us
-(start-up bench in the CI run of revision 890fa90, extracted LNA leaves).
-Times count from the start of the supply ramp for code 0 and from EN rising
-for code 15.
+The figures below are from the split bench, the blocks without a clock in one transient and
+the clocked modulator in a run of its own (``signoff sim signoff/channel.toml startup --corner
+CORNER`` on revision 4906852, extracted LNA leaves). Times count from the start of the supply
+ramp for code 0 and for the clocked run, and from EN rising for code 15.
 
-.. list-table:: Start-up bench, current design
+.. list-table:: Start-up bench, split into the blocks without a clock and the clocked modulator
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - CPU seconds, blocks and clocked run
+     - 48, 79
+     - 41, 74
+     - 62, 67
+   * - PR_BIASN in the band, code 0 and code 15
+     - 18.4 us, 4.4 us
+     - 22.2 us, 5.0 us
+     - 14.7 us, 3.8 us
+   * - element gates G, code 0
+     - 108.1 to 153.1 us
+     - 101.9 to 145.6 us
+     - 111.9 to 155.6 us
+   * - element gates G, code 15
+     - 88.1 to 109.1 us
+     - 85.3 to 105.6 us
+     - 90.3 to 111.3 us
+   * - integrator common modes (mean over 64 clocks), clocked run
+     - 26.9 us, 28.8 us
+     - 27.5 us, 28.8 us
+     - 28.8 us, 27.2 us
+   * - largest differential output while SETTLE is high, code 0
+     - 0.84 mV
+     - 0.72 mV
+     - 0.16 mV
+   * - differential output at the first valid word, from its final value, code 0
+     - 0.102 mV
+     - 0.067 mV
+     - 0.158 mV
+   * - startup.settle_us (500 us or less)
+     - 153.1 us
+     - 145.6 us
+     - 155.6 us
+
+The element gates give the same times as in the whole channel (the table that follows), so
+the clock and the modulator do not take part in their start. The integrator common modes now
+start from a discharged modulator rather than from one whose LNA outputs had already settled,
+and settle within 29 us. The offset run at slow (``make startup-offset``, 1.57 mV, same
+revision) holds the differential output within 2.93 mV while SETTLE is high, is 0.11 mV from
+its settled value at the first valid word and settles by 145.6 us, in 16 CPU seconds.
+
+The whole channel before the split gave these figures (start-up bench in the CI run of
+revision 890fa90, extracted LNA leaves).
+
+In that design each element midpoint is held at its follower while SETTLE
+is high (Design failures, Element gates not settled at code 0), with five
+elements a string, all ten element gates probed, and a 420 us run whose
+code-15 start lasts 185 us.
+
+.. list-table:: Start-up bench on the whole channel, revision 890fa90
    :header-rows: 1
 
    * - Figure
