@@ -121,6 +121,21 @@ def compare(word_times, word_values, edge_times, period, ideal):
     return pairs
 
 
+def deviations(words_path, bits_path, lna_path, sample_fraction=0.5):
+    """Each run word's time and its deviation from the ideal word in volts, and the ideal loop's own
+    word errors."""
+    edge_times, inputs, period = read_bits(bits_path)
+    lna_times, lna_volts = read_lna(lna_path)
+    word_times, word_values = read_words(words_path)
+    ideal, release, own = ideal_words(edge_times, inputs, period, lna_times, lna_volts, sample_fraction)
+    logged = settle_comment(words_path)
+    if logged is not None and abs(logged - edge_times[release]) > period / 4:
+        raise ValueError(f"the words file has settle falling at {logged * 1e6:.4f} us, the bits at "
+                         f"{edge_times[release] * 1e6:.4f} us")
+    pairs = compare(word_times, word_values.astype(int), edge_times, period, ideal)
+    return [(moment, abs(run - model) / FULL_SCALE_WORD * 2 * FULL_SCALE) for moment, run, model in pairs], own
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="largest deviation of the channel's words from the ideal loop on the same LNA output")
@@ -135,15 +150,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        edge_times, inputs, period = read_bits(args.bits)
-        lna_times, lna_volts = read_lna(args.lna)
-        word_times, word_values = read_words(args.words)
-        ideal, release, own = ideal_words(edge_times, inputs, period, lna_times, lna_volts, args.sample_fraction)
-        logged = settle_comment(args.words)
-        if logged is not None and abs(logged - edge_times[release]) > period / 4:
-            raise ValueError(f"the words file has settle falling at {logged * 1e6:.4f} us, the bits at "
-                             f"{edge_times[release] * 1e6:.4f} us")
-        pairs = compare(word_times, word_values.astype(int), edge_times, period, ideal)
+        pairs, own = deviations(args.words, args.bits, args.lna, args.sample_fraction)
     except (OSError, ValueError) as error:
         print(f"loop_error: {error}", file=sys.stderr)
         return 1
@@ -151,8 +158,7 @@ def main(argv=None):
         print(f"loop_error: {len(pairs)} words to compare, at least {args.least_words} needed", file=sys.stderr)
         return 1
 
-    deviations = [(abs(run - model) / FULL_SCALE_WORD * 2 * FULL_SCALE, moment) for moment, run, model in pairs]
-    worst, moment = max(deviations)
+    worst, moment = max((deviation, moment) for moment, deviation in pairs)
     print(f"loop_error_mv = {worst * 1e3:.4f}")
     print(f"loop_error_at_us = {moment * 1e6:.4f}")
     print(f"loop_error_words = {len(pairs)}")

@@ -43,6 +43,9 @@ run must end within 15 CPU minutes (simulation time notes, Bench lengths).
        referred to the modulator input, and the time of that word
    * - channel.loop_ideal_error_mv
      - largest error of the ideal loop's own words against the sinc3 of its input
+   * - channel.restart_words, channel.restart_loop_error_mv
+     - words whose sinc3 span holds a continuation's start, and their largest deviation from the
+       ideal loop
    * - channel.int1_cm_v, channel.int2_cm_v
      - mean output common mode of each integrator over the words after the release
    * - channel.int1_cm_spread_mv, channel.int2_cm_spread_mv
@@ -81,6 +84,10 @@ fit keeps one time constant rather than reading another bench's figure. A fit of
 edge was tried on ten such words with 0.3 mV of added noise and scattered by 0.23 dB against
 0.05 dB with the fixed time constant. An edge far above the band, which leaves the upper
 edge's transient to the other terms, reads more than 0.1 dB low.
+
+The deck was run once to 541.5 us at typical outside CI, before the bench was shortened, and
+gave 39.993 dB over its 21 words, one whole tone period, and 39.945 dB over the first nine
+with this fit, so the short window reads 0.048 dB low (simulation time notes, Bench lengths).
 
 The corner differs between process corners (about 190 to 270 Hz at code 8). On a synthetic
 tone of known gain the fit with the 200 Hz time constant reads 40.00 dB for a true corner of

@@ -267,6 +267,14 @@ unstopped one, each continuation starts two whole periods before its stop, a sto
 2 us or within the periods backed up is run again with a smaller step, and an error line, a
 short replay, a missing bit and too many stops each fail.
 
+The state at a restart was compared with the stopped run over the two periods that both
+hold, in the typical run of revision 10e5011 (541.5 us, six continuations). The differential
+outputs of both integrators agreed within 0.1 mV at every period start, while their common modes
+moved by 12 to 21 mV within two periods of each restart, less than the 60 mV by which the deck's
+integration itself misplaces the charge of the common-mode loop (modulator design notes,
+Integrator common modes). The channel bench prints the largest deviation from the ideal loop of
+the words whose sinc3 span holds a restart (restart_loop_error_mv).
+
 Two checks on the replay were made when it was written: the decimator wrapper replayed 300
 edges of a logged run in Icarus and gave the same three words as the run itself, and in the
 first continuation of the typical run (from 146.25 us) the three BS decisions before the old
