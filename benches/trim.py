@@ -123,8 +123,21 @@ def check_deck(code, temp, vdd, start=""):
     return "\n".join(lines) + "\n"
 
 
+# the operating point with SETTLE closed is well conditioned and equals the open one within the x guard
+def closed_deck(code, temp, vdd):
+    circuit, count = re.subn(r"(?m)^vsettle settle 0 0$", f"vsettle settle 0 {vdd}",
+                             lna_deck.circuit(code, code_nodes=False))
+    if count != 1:
+        raise ValueError("the lna harness has no single 'vsettle settle 0 0' line")
+    lines = ["trim check with settle closed", lna_deck.header(temp=temp, vdd=vdd), lna_deck.netlist(), circuit,
+             EARLY_STEPPING, ".control", "save all", "op", "wrnodev closed.ns", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # the search's solution is made at 37 C and 1.2 V, and at slow, 20 C and 1.08 V the check's operating point
 # falls back to a transient one from it, so a failed check runs once more from the lna nodeset alone
+# the settle-closed solution at the check's own supply and temperature is the last start, because any change
+# to the matrix's structure moves which of the first two converges at slow, 50 C and 1.08 V
 def run_check(code, temp, vdd, folder):
     start = start_nodesets(os.path.join(folder, f"code{code}.ns"))
     try:
@@ -132,8 +145,15 @@ def run_check(code, temp, vdd, folder):
         return "search solution"
     except lna_deck.SimulationError as error:
         print(f"trim: {error}; checking again from the lna nodeset", file=sys.stderr)
-    lna_deck.run("check_nodeset", check_deck(code, temp, vdd))
-    return "lna nodeset"
+    try:
+        lna_deck.run("check_nodeset", check_deck(code, temp, vdd))
+        return "lna nodeset"
+    except lna_deck.SimulationError as error:
+        print(f"trim: {error}; checking again from the solution with settle closed", file=sys.stderr)
+    lna_deck.run("check_closed", closed_deck(code, temp, vdd))
+    start = start_nodesets(os.path.join(folder, "closed.ns"))
+    lna_deck.run("check_from_closed", check_deck(code, temp, vdd, start))
+    return "solution with settle closed"
 
 
 def main():

@@ -154,11 +154,36 @@ def test_failed_check_runs_again_from_the_lna_nodeset(search_solution, monkeypat
     assert runs[1][1].startswith("code 15 at 20 C 1.08 V")
 
 
-def test_check_failing_from_both_starts_fails(search_solution, monkeypatch):
+def test_check_failing_from_both_starts_runs_from_the_closed_solution(search_solution, monkeypatch):
     runs = []
+    (search_solution / "closed.ns").write_text(".ic v(xlna.xp) = 0.329\n")
+    monkeypatch.setattr(trim, "closed_deck", lambda code, temp, vdd: f"closed {code} at {temp} C {vdd} V\n")
     monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("check", "check_nodeset")))
+    assert trim.run_check(15, "50", "1.08", search_solution) == "solution with settle closed"
+    assert [name for name, _ in runs] == ["check", "check_nodeset", "check_closed", "check_from_closed"]
+    assert runs[2][1] == "closed 15 at 50 C 1.08 V\n"
+    assert ".nodeset v(xlna.xp) = 0.329" in runs[3][1]
+
+
+def test_check_failing_from_every_start_fails(search_solution, monkeypatch):
+    runs = []
+    (search_solution / "closed.ns").write_text(".ic v(xlna.xp) = 0.329\n")
+    monkeypatch.setattr(trim, "closed_deck", lambda code, temp, vdd: "closed\n")
+    monkeypatch.setattr(trim.lna_deck, "run", fake_check(runs, failing=("check", "check_nodeset", "check_from_closed")))
     with pytest.raises(trim.lna_deck.SimulationError):
         trim.run_check(15, "20", "1.08", search_solution)
+
+
+def test_closed_deck_closes_settle_at_the_check_supply(monkeypatch):
+    monkeypatch.setattr(trim.lna_deck, "header", lambda temp, vdd: f"* header {temp} {vdd}")
+    monkeypatch.setattr(trim.lna_deck, "netlist", lambda: "* cells")
+    monkeypatch.setattr(trim.lna_deck, "circuit", lambda code, code_nodes: f"vt0 t0 0 0\nvsettle settle 0 0\n")
+    text = trim.closed_deck(15, "50", "1.08")
+    assert "vsettle settle 0 1.08\n" in text and "vsettle settle 0 0\n" not in text
+    assert "wrnodev closed.ns" in text and "* header 50 1.08" in text
+    monkeypatch.setattr(trim.lna_deck, "circuit", lambda code, code_nodes: "vt0 t0 0 0\n")
+    with pytest.raises(ValueError):
+        trim.closed_deck(15, "50", "1.08")
 
 
 def test_check_without_a_search_solution_fails(tmp_path, monkeypatch):

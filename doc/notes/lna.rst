@@ -723,6 +723,20 @@ Trim search falling back to a transient point
    search. With the nodeset of the five-element strings no retry was
    needed at any corner (trim bench, revision 15e4ae9).
 
+Trim check falling back to a transient point
+   With the wiring estimate of XP and XN added to spice/lna.sp, the trim
+   check at slow, 50 C and 1.08 V fell back to a transient operating point
+   both from the search's solution and from the LNA nodeset, and hp_corner
+   had no figure there (CI run of revision f309437). The capacitors do not
+   enter the operating point, but their entries change the matrix's pivot
+   order, and this point was converging only narrowly before. A check that
+   fails from both starts now solves the circuit with SETTLE closed at its
+   own supply and temperature, which is well conditioned, and starts once
+   more from that solution. It then converges and gives 189.3 Hz, as before
+   the estimate, and the twelve points of hp_corner lie at 189.3 to 213.0 Hz
+   (trim bench at every corner, signoff sim on the working tree after that
+   run, extracted).
+
 LNA operating point behind 0 V output sources
    The lna bench reads the OTA output currents for the pair's
    transconductance. With 0 V sources in series with the OTA outputs, its
