@@ -26,7 +26,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - After a ramp from discharged, X charges through the saturated element in about 1.5 s.
      - serious
      - SETTLE switches, held by the decimator's sequencer for 256 clocks after reset and after EN rises. After R-1 and DR-17 they tie XP to LSN and XN to LSP, the followers of the outputs that each X feeds back from across Cf.
-     - startup bench with the decimator co-simulated, at every corner.
+     - channel bench, which powers the whole channel up from a discharged state with the decimator co-simulated, and start-up bench with SETTLE timed as the decimator times it, both at every corner.
    * - DR-4
      - A failed operating point becomes a short transient in ngspice, which leaves X near 0 V and the noise row optimistic.
      - serious
@@ -106,7 +106,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
      - serious
      - The PR_BIASN diode runs at the full DAC current with no capacitor. The element midpoint M floated up with the follower's source during the supply ramp and dragged the gates with it, so each element now has a thick-oxide switch that holds M at its string's follower output while SETTLE is high, and the replica settles during SETTLE.
-     - startup bench (codes 0 and 15 in one run): the element gates settle at code 0 by 145.6 us at slow and 155.6 us at fast, and the row is met with 145.6 and 170.9 us (start-up bench, extracted LNA leaves; Start-up design notes, Design failures, for the three attempts). The plan's 30 us after EN is still missed by the element gates at code 0, because the switch's charge moves them when SETTLE falls; this is listed in signoff/pending (bias_settle).
+     - startup bench (codes 0 and 15 in one transient of the blocks without a clock, and the clocked modulator in a run of its own): the element gates settle at code 0 by 153.1, 145.6 and 155.6 us at typical, slow and fast, and the row is met with those figures (start-up bench in the CI run of revision bd6ec0b, extracted LNA leaves; Start-up design notes, Design failures, for the three attempts). The plan's 30 us after EN is still missed by the element gates at code 0, because the switch's charge moves them when SETTLE falls; this is listed in signoff/pending (bias_settle).
    * - DR-15
      - Element halves and their replica diode had unequal finger widths, so the untrimmed corner at fast was 75 % high.
      - serious
@@ -121,7 +121,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - XP tied to LSP would close a positive loop during SETTLE.
      - minor
      - XP to LSN and XN to LSP in spice/lna.sp, in every guard and in the design notes.
-     - startup bench: the differential LNA output stays within 0.76 mV while SETTLE is high at slow, and the 3-sigma offset run within 2.94 mV with its first valid word 0.06 mV from the settled value (start-up bench and make startup-offset at slow, extracted LNA leaves). The hold switches tie each element midpoint to the follower of its own string, LSN for the XP string and LSP for the XN string. The planted fault tests/faults/settle_same_side.patch, which ties XP to LSP, fails the row settle_pm.
+     - startup bench: the differential LNA output stays within 0.72 mV while SETTLE is high at slow, and the 3-sigma offset run within 2.93 mV and 0.11 mV from its settled value at the first valid word, three words after SETTLE falls (start-up bench and make startup-offset at slow, signoff sim on revision 4906852, extracted LNA leaves). The hold switches tie each element midpoint to the follower of its own string, LSN for the XP string and LSP for the XN string. The planted fault tests/faults/settle_same_side.patch, which ties XP to LSP, fails the row settle_pm.
    * - DR-18
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious
@@ -146,7 +146,7 @@ The landing with the six LNA leaves drawn was run and read: a clean-clone CI run
      - The channel and start-up benches took 24 and 19 CPU minutes a run against their 30-minute limit, and timed out on a shared machine.
      - fatal
      - The channel bench ends at 321.5 us, after ten words. The start-up bench runs the blocks without a clock in one transient at codes 0 and 15, and the clocked modulator in a run of 80 us of its own. Both print a progress line after each run, which ``make demo`` follows.
-     - @CI-RV1@
+     - CI run of revision bd6ec0b: the channel bench took 671.7, 702.4 and 685.8 CPU seconds at typical, slow and fast against its 30-minute limit and reached its words at every corner (39.96, 39.79 and 40.14 dB), the start-up bench 133 to 155 CPU seconds against 10 minutes, and the whole run 877 s and 66.4 CPU minutes on 8 cores.
    * - RV-2
      - benches/continuation.py checked a run's log only when the run did not stop, so an error line before a stop was kept.
      - serious
@@ -156,7 +156,7 @@ The landing with the six LNA leaves drawn was run and read: a clean-clone CI run
      - Nothing compared the decimator's replayed edges with the replay given, or checked the joined streams, and a restart moved the integrators off their loop.
      - serious
      - The loop fails on a replay count other than the edges given, on a missing bit at any clock period and on words not 64 periods apart. The channel bench prints the largest deviation of its words from the ideal loop, which takes in the words that hold a restart.
-     - tests/test_continuation.py: a short replay, a replay where none was given and a missing bit fail. @CI-RV3@
+     - tests/test_continuation.py: a short replay, a replay where none was given and a missing bit fail. In the CI run of revision bd6ec0b the words whose sinc3 span holds a restart sit within 0.36 and 0.34 mV of the ideal loop at typical and fast (slow ran without a stop). At the restarts of the typical run of revision 10e5011 the integrators' differential outputs matched the stopped run within 0.1 mV (simulation time notes, Continuation after a stop).
    * - RV-4
      - The restart loops had no test.
      - minor
@@ -201,17 +201,17 @@ The landing with the six LNA leaves drawn was run and read: a clean-clone CI run
      - Integrator 1's output common mode sat at 0.48 to 0.53 V and integrator 2's at 0.62 to 0.67 V in the channel bench.
      - minor
      - Most of the offset is the channel deck's own. Its damped trapezoidal integration at reltol 1e-3 with 20 ns steps misplaces the charge of the common-mode loop's floating nodes by up to 60 mV, while gear at reltol 1e-4 with 5 ns steps and gear at 1e-5 with 2 ns steps agree within 1 mV. With accurate integration the common mode still stepped 40 to 50 mV between phases, because the PMOS of each transmission gate on the CMC side barely conducts near 0.25 V and its gate edge outweighed the NMOS charge. Each of those four switches is now an NMOS and a PMOS of 0.5 um.
-     - Modulator with clock_gen, gear at reltol 1e-4, schematic: 0.556 to 0.588 V in every phase at slow, against 0.529 to 0.587 V before (modulator design notes, Integrator common modes). integrator_pm and integrator_cm_pm at slow 78.90 and 72.88 degrees with the new switches. The channel bench prints both common modes over the words after the release. @CI-RV14@
+     - Modulator with clock_gen, gear at reltol 1e-4, schematic: 0.556 to 0.588 V in every phase at slow, against 0.529 to 0.587 V before (modulator design notes, Integrator common modes). integrator_pm and integrator_cm_pm at slow 78.90 and 72.88 degrees with the new switches. The channel bench prints both common modes over the words after the release. Under its own integration the channel bench prints 0.575 and 0.614 V at typical, 0.531 and 0.622 V at slow, and 0.617 and 0.593 V at fast (CI run of revision bd6ec0b).
    * - RV-15
      - Single words of the channel bench sat 6.5 to 10.6 mV off the ideal loop, after wrong decisions at a near-zero comparator input.
      - serious
      - Damped trapezoidal steps longer than about twice the comparator's regeneration time constant turned or froze near-zero decisions (simulation time notes, Decisions at a near-zero input). The channel deck and the start-up bench's clocked run carry a dummy node whose truncation error holds the step near 0.1 ns while the comparator is evaluating and unresolved. The channel bench prints the largest deviation of its words from the ideal loop, held by the project's row loop_error (3 mV), and the comparator testbench prints its decision time 10 uV past its trip points against the time that P2D and the next rising CLK edge allow, held by the project's row comparator_decision at slow.
-     - comparator_decision at slow: a decision in 2.99 ns against 6.60 ns, 3.61 ns of margin (comparator bench, slow, schematic). On the 278 periods from 277.5 to 364.375 us at typical the deck's options gave four sign changes and one decision settling 7.1 ns after P1 fell, and the dummy node none; a 321.5 us run at typical with it followed the loop's difference equations within 0.21 mV in every period (channel testbench, typical, extracted LNA leaves). @CI-RV15@
+     - comparator_decision at slow: a decision in 2.99 ns against 6.60 ns, 3.61 ns of margin (comparator bench, slow, schematic). On the 278 periods from 277.5 to 364.375 us at typical the deck's options gave four sign changes and one decision settling 7.1 ns after P1 fell, and the dummy node none; a 321.5 us run at typical with it followed the loop's difference equations within 0.21 mV in every period (channel testbench, typical, extracted LNA leaves). In the CI run of revision bd6ec0b every word lies within 0.42, 0.28 and 0.39 mV of the ideal loop at typical, slow and fast (project row loop_error, 3 mV).
    * - DR-19
      - The plan's CPU table summed to 245 CPU minutes.
      - fatal
      - Bench lengths as in RV-1, with the agreement bench still to come.
-     - @CI-DR19@
+     - CI run of revision bd6ec0b: 66.4 CPU minutes and 877 s of wall time on 8 cores, before the agreement bench (75 CPU minutes in the plan's table) and the model and decimator benches are added.
    * - DR-20
      - A linear LNA in the model cannot see the output stage's HD3, so no OTA fault could move the SNDR.
      - serious

@@ -325,6 +325,11 @@ run. At fast it took 736 CPU seconds in two continuations and gave 40.131 dB, bu
 took 911 CPU seconds without a stop, above the 900 of the limit, so the bench now ends one
 word earlier.
 
+In the CI run of revision bd6ec0b, with the dummy node of the decisions (Decisions at a
+near-zero input), the channel bench took 671.7, 702.4 and 685.8 CPU seconds at typical, slow
+and fast, with three, no and one continuation, and the whole CI run 877 s of wall time and
+66.4 CPU minutes on 8 cores.
+
 The start-up bench no longer runs the whole channel twice. The blocks without a clock
 (bias_gen, hp_bias and the LNA core, with integrator 1's sampling capacitors as their
 equivalent load and SETTLE driven as the decimator times it) start from a discharged state

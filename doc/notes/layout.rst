@@ -553,6 +553,7 @@ and the step from code 7 to code 8 is 5.26 %.
 The trim figures are the same with ``pseudo_res`` alone extracted and
 ``hp_bias`` from its schematic. At fast the untrimmed corner is 268.8 Hz and
 code 0 gives 199.6 Hz at 37 C and 1.2 V (trim bench at fast).
+
 .. list-table:: cmrr bench with the extracted lna_caps and settle_switch
    (``signoff sim signoff/channel.toml cmrr --corner CORNER``, nominal with
    ``--samples 0``)

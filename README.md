@@ -14,28 +14,39 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision 890fa90, with the six LNA leaves extracted, each pseudo-resistor midpoint held at its follower while SETTLE is high, the replica at three times the element's density and five elements a string. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision bd6ec0b, with the six LNA leaves extracted, the channel bench ending after nine words and the start-up bench split into the blocks without a clock and the clocked modulator. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
 | lna_gain (dB) | 39 to 41 | 40.29 | 40.28 | 40.29 | 40.57 | 40.55 | 40.61 |
-| lna_f_high (Hz) | 5300 or more | 7844 | 7307 | 8654 | 7128 | 6679 | 7669 |
-| hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 191.2 to 211.6 (code 8) | 189.3 to 208.7 (code 11) | 203.4 to 213.0 (code 5) |
-| noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.60 | 4.36 | 4.94 |
-| cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 63.11 | 62.55 | 62.68 |
-| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.14 | |
-| function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.75 | 39.67 | 39.97 |
-| power (uW) | 70 or less (typ) | 45.42 | | | 45.40 | | |
-| startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | 153.1 | 145.6 | 170.9 |
-| lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.78, 87.04 | 91.72, 87.47 | 91.82, 86.57 |
-| integrator_pm, integrator_cm_pm (deg) | 60, 45 or more | 95.3, 82.0 | no figure | 96.9, 85.4 | 95.28, 81.98 | 78.89, 71.74 | 96.91, 85.45 |
+| lna_f_high (Hz) | 5300 or more | 7844 | 7307 | 8654 | 7118 | 6670 | 7657 |
+| hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 191.2 to 211.6 (code 8) | 189.3 to 208.6 (code 11) | 203.4 to 213.0 (code 5) |
+| noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.60 | 4.37 | 4.94 |
+| cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 63.14 | 62.59 | 62.71 |
+| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.23 | |
+| function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.96 | 39.79 | 40.14 |
+| loop_error (mV, project row) | 3 or less | | | | 0.42 | 0.28 | 0.39 |
+| power (uW) | 70 or less (typ) | 45.42 | | | 45.06 | | |
+| startup (us) | 500 or less | element gates not settled | element gates not settled | integrator common modes not settled | 153.1 | 145.6 | 155.6 |
+| lna_pm, lna_cm_pm (deg) | 60, 45 or more | no operating point | no operating point | 89.6, 86.6 | 91.78, 87.04 | 91.73, 87.47 | 91.82, 86.57 |
+| integrator_pm, integrator_cm_pm (deg) | 60, 45 or more | 95.3, 82.0 | no figure | 96.9, 85.4 | 95.28, 82.54 | 78.90, 72.88 | 96.91, 85.80 |
+| comparator_decision (ns, project row, schematic) | 0 or more at slow | | | | | 3.61 | |
+| x_guard (mV, project row) | 5 or less | | | | 2.15 | 1.22 | 3.48 |
 | x_leakage (project row, schematics of pseudo_res and lna_ota) | 0.1 or less | | | | 0.0012 | 0.0004 | 0.0041 |
 | lna_saturation (mV, project row, also at 1.08 V and 50 C) | 0 or more at slow and fast | | | | | 21.5 | 16.3 |
-| settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.09 | 49.32 | 48.50 |
+| settle_pm (deg, project row) | 45 to 180 | no figure | no figure | 49.5 | 49.05 | 49.29 | 48.46 |
 
-The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop (simulation time notes, Cause of the stops and Continuation after a stop). The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row holds on revision 15e4ae9.
+The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop, refuse any run whose log, replay or joined bit stream is not whole, and hold the step near 0.1 ns while the comparator regenerates, because longer steps turned or froze near-zero decisions (simulation time notes, Cause of the stops, Continuation after a stop and Decisions at a near-zero input). The channel bench's words stay within 0.42 mV of the ideal loop driven by the same run's LNA output at every corner. The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row held on revision 15e4ae9.
 
-The CI run of revision 890fa90 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1667 s of wall time, 28 minutes, and 9240 s of CPU time, 154.0 CPU minutes, and ended with SIGNOFF OPEN for the channel, 17 of its 24 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. In that run the channel bench took 1427, 1383 and 1446 CPU seconds at typical, slow and fast and the start-up bench 1085 to 1187, so the channel run at slow no longer fits the 20 CPU minutes of the plan (signoff/pending, cpu_budget). The CI run of revision 5132172, the same design before all ten element gates were probed, gave the same row figures in 1775 s and 157.6 CPU minutes. The earlier CI run of revision 940f816 took 1500 s and 124.5 CPU minutes with three elements a string, and the run of revision 6d192c8, all schematics, 1404 s and 94.5 CPU minutes.
+The CI run of revision bd6ec0b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 877 s of wall time, 15 minutes, and 3986 s of CPU time, 66.4 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The heavy benches ended within half of their time limits in CPU time, and the channel's whole spec check took 787 s of wall time. The other benches' runs were not timed one by one.
+
+| Bench | Limit (min) | CPU a run, typ, slow, fast (s) |
+|---|---|---|
+| channel | 30 | 671.7, 702.4, 685.8 |
+| startup (blocks without a clock, then the clocked modulator) | 10 | 45.8 + 89.5, 41.3 + 91.5, 73.6 + 81.3 |
+| lna (signoff sim outside CI, working tree of revision 4906852) | 15 | 523 for typ and fast together, 222 at slow |
+
+The CI run of revision 890fa90, with the channel bench at 541.5 us and the start-up bench on the whole channel, took 1667 s and 154.0 CPU minutes, of which the channel bench took 1427, 1383 and 1446 CPU seconds and the start-up bench 1085 to 1187.
 
 ## Fresh machine
 
@@ -43,7 +54,7 @@ Two commands, each run from a clone on a machine with the tools of the `chip` ki
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the netlists and the decimator, runs the whole channel at the typical corner, and leaves the words (`build/demo/words.txt`) and a plot of them (`build/demo/words.png`) |
+| `make demo` | builds the netlists and the decimator, runs the whole channel at the typical corner with a progress line after each ngspice run (about a quarter of an hour), and leaves the words (`build/demo/words.txt`) and a plot of them (`build/demo/words.png`) |
 | `make check` | runs the project's tests and `signoff run` on every configuration in `signoff/` |
 
 Both create a Python environment in `build/venv` with the packages that the benches and tests import. `.ci/run` installs the system packages, then runs `make check` and prints `signoff/pending`.
@@ -62,7 +73,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `spice/` | hand-written SPICE levels: lna, integrator, modulator, channel |
 | `rtl/` | the decimator in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that measure their figures |
-| `model/` | the study of the loop coefficients in Python; the model of the channel is not built yet |
+| `model/` | the ideal second-order loop, the sinc3 with the RTL's arithmetic and the study of the loop coefficients in Python; the model of the channel is not built yet |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the supply, temperature and process ranges, run by `make crossings` outside CI (crossings notes) |
 | `tests/` | tests of the measurement scripts and the logic; `tests/cases/` holds their inputs |
