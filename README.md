@@ -38,7 +38,7 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop, refuse any run whose log, replay or joined bit stream is not whole, and hold the step near 0.1 ns while the comparator regenerates, because longer steps turned or froze near-zero decisions (simulation time notes, Cause of the stops, Continuation after a stop and Decisions at a near-zero input). The channel bench's words stay within 0.42 mV of the ideal loop driven by the same run's LNA output at every corner. The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row held on revision 15e4ae9.
 
-The CI run of revision bd6ec0b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 877 s of wall time, 15 minutes, and 3986 s of CPU time, 66.4 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The heavy benches ended within half of their time limits in CPU time, and the channel's whole spec check took 787 s of wall time. The other benches' runs were not timed one by one.
+The CI run of revision bd6ec0b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 877 s of wall time, 15 minutes, and 3986 s of CPU time, 66.4 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The channel's whole spec check took 787 s of wall time. Every bench run ends within half of its time limit in CPU time, the heavy ones as in the table, and the others as timed at slow with `signoff sim` outside CI on revision bd6ec0b: comparator 76 s (limit 4 minutes), lna_thd 41 s (10), trim at 50 C and 1.08 V 26 s (4), stability 10 s (4), lna_margin 10 s (3), lna_leakage, noise and lna_op 5 to 6 s (5, 5 and 1), and cmrr 78 s for its 30 samples, 2.6 s a run (1).
 
 | Bench | Limit (min) | CPU a run, typ, slow, fast (s) |
 |---|---|---|
