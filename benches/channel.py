@@ -65,14 +65,6 @@ def word_means(times, values, release):
     return after[:count * WORD_PERIODS].reshape(count, WORD_PERIODS).mean(axis=1)
 
 
-def restart_deviation(pairs, restarts):
-    """Words whose sinc3 span of three words holds a restart, and their largest deviation from the ideal loop."""
-    span = 3 * WORD_PERIODS * PERIOD
-    held = [deviation for moment, deviation in pairs
-            if any(moment - span < restart <= moment for restart in restarts)]
-    return len(held), max(held, default=0.0)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-channel tone run")
     parser.parse_args(argv)
@@ -147,17 +139,9 @@ def main(argv=None):
     sys.stdout.flush()
     if words.main([str(word_file), "--release", f"{release * 1e6:.4f}"]):
         return 1
-    if loop_error.main(["--words", str(word_file), "--bits", str(folder / "bits.txt"),
-                        "--lna", str(folder / "lna.txt")]):
-        return 1
-
-    # the words that hold a restart, against the same ideal loop
-    pairs, _ = loop_error.deviations(word_file, folder / "bits.txt", folder / "lna.txt")
-    count, worst = restart_deviation(pairs, [start for start, *_ in runs[1:]])
-    print(f"restart_words = {count}")
-    if count:
-        print(f"restart_loop_error_mv = {worst * 1e3:.4f}")
-    return 0
+    restarts = [f"--restart={start * 1e6:.6f}" for start, *_ in runs[1:]]
+    return loop_error.main(["--words", str(word_file), "--bits", str(folder / "bits.txt"),
+                            "--lna", str(folder / "lna.txt"), *restarts])
 
 
 if __name__ == "__main__":

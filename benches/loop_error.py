@@ -122,8 +122,8 @@ def compare(word_times, word_values, edge_times, period, ideal):
 
 
 def deviations(words_path, bits_path, lna_path, sample_fraction=0.5):
-    """Each run word's time and its deviation from the ideal word in volts, and the ideal loop's own
-    word errors."""
+    """Each run word's time and its deviation from the ideal word in volts, the ideal loop's own word
+    errors, and the clock period."""
     edge_times, inputs, period = read_bits(bits_path)
     lna_times, lna_volts = read_lna(lna_path)
     word_times, word_values = read_words(words_path)
@@ -133,7 +133,16 @@ def deviations(words_path, bits_path, lna_path, sample_fraction=0.5):
         raise ValueError(f"the words file has settle falling at {logged * 1e6:.4f} us, the bits at "
                          f"{edge_times[release] * 1e6:.4f} us")
     pairs = compare(word_times, word_values.astype(int), edge_times, period, ideal)
-    return [(moment, abs(run - model) / FULL_SCALE_WORD * 2 * FULL_SCALE) for moment, run, model in pairs], own
+    deviations = [(moment, abs(run - model) / FULL_SCALE_WORD * 2 * FULL_SCALE) for moment, run, model in pairs]
+    return deviations, own, period
+
+
+def restart_deviation(pairs, restarts, period):
+    """Words whose sinc3 span of three words holds a restart, and their largest deviation from the ideal loop."""
+    span = 3 * DECIMATION * period
+    held = [deviation for moment, deviation in pairs
+            if any(moment - span < restart <= moment for restart in restarts)]
+    return len(held), max(held, default=0.0)
 
 
 def main(argv=None):
@@ -147,10 +156,12 @@ def main(argv=None):
     parser.add_argument("--sample-fraction", type=float, default=0.5,
                         help="where integrator 1 holds its input, as a fraction of the period after CLK rises")
     parser.add_argument("--least-words", type=int, default=4, help="fewest words to compare")
+    parser.add_argument("--restart", type=float, action="append", default=[],
+                        help="us at which a continued run started; the words that hold one are judged apart")
     args = parser.parse_args(argv)
 
     try:
-        pairs, own = deviations(args.words, args.bits, args.lna, args.sample_fraction)
+        pairs, own, period = deviations(args.words, args.bits, args.lna, args.sample_fraction)
     except (OSError, ValueError) as error:
         print(f"loop_error: {error}", file=sys.stderr)
         return 1
@@ -162,6 +173,11 @@ def main(argv=None):
     print(f"loop_error_mv = {worst * 1e3:.4f}")
     print(f"loop_error_at_us = {moment * 1e6:.4f}")
     print(f"loop_error_words = {len(pairs)}")
+    if args.restart:
+        count, deviation = restart_deviation(pairs, [moment * 1e-6 for moment in args.restart], period)
+        print(f"restart_words = {count}")
+        if count:
+            print(f"restart_loop_error_mv = {deviation * 1e3:.4f}")
     if own:
         print(f"loop_ideal_error_mv = {max(own) * 1e3:.4f}")
     return 0

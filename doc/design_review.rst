@@ -46,7 +46,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - The CPU plan summed to 125 CPU minutes, and the whole-channel transient could pass the run limit.
      - serious
      - A 20 us slice of the whole channel at slow was timed first (simulation time design notes, Timed slices). Every bench sets its minutes.
-     - CI wall time and the CPU time of each heavy bench, recorded in the README.
+     - CI wall time and the CPU time of each heavy bench, recorded in the README: in the CI run of revision bd6ec0b the channel bench took 671.7 to 702.4 CPU seconds a run and the whole run 66.4 CPU minutes (review of the drawn core, RV-1).
    * - DR-8
      - kT/C with the DAC capacitors is 8kT/C, and the pseudo-resistor noise at a 380 Hz corner is 2.8 uVrms.
      - minor
@@ -90,18 +90,18 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
    * - DR-11
      - The LNA operating point needed up to 10^4 Newton iterations and failed at slow; 63 of 90 cmrr samples timed out.
      - serious
-     - Every LNA deck starts from benches/lna.ns, the SETTLE-closed solution written by benches/lna_nodeset.py (its sweep from closed to open fell back to a transient point once each string had five elements). The lna bench reads the OTA output currents across 1 ohm, because its 0 V sources stalled the operating point at slow. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py).
-     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out. In the CI runs of revisions 5132172 and 890fa90 every LNA bench converged at every corner with the held-midpoint elements (lna, trim, cmrr, noise, stability, lna_margin, lna_thd, extracted), and make crossings on revision 15e4ae9 at all four crossings.
+     - Every LNA deck starts from benches/lna.ns, the SETTLE-closed solution written by benches/lna_nodeset.py (its sweep from closed to open fell back to a transient point once each string had five elements). The lna bench reads the OTA output currents across 1 ohm, because its 0 V sources stalled the operating point at slow. The stability deck injects its series probe voltage as a current source across 1 ohm, because 0 V sources in series with the OTA outputs stalled its operating point at every corner. The trim search runs each code in a fresh deck, starting at the untrimmed code and stepping from the 12 + code prediction, hands Newton over to gmin stepping after 500 iterations, and starts each check from the search's solution. The extracted leaves with hundreds of parallel fingers are merged into one device a set (scripts/merge_fingers.py). A trim check that falls back from both starts solves the circuit with SETTLE closed at its own supply and temperature and starts once more from that solution (LNA design notes, Trim check falling back to a transient point).
+     - Every LNA deck's operating point converges in seconds at every corner without the transient fallback: the stability bench takes 3 to 10 s a corner and meets lna_pm, lna_cm_pm, integrator_pm and integrator_cm_pm at typical, slow and fast (90.8 to 91.0, 86.6 to 87.5, 78.9 to 96.9 and 71.7 to 85.4 degrees), and the trim bench meets hp_corner at both ends of supply and temperature at every corner in 10 to 15 s (stability and trim benches, schematic and extracted at typical). cmrr holds 50 dB over 30 samples (worst 52.4 dB at typical, extracted); no sample timed out. In the CI runs of revisions 5132172 and 890fa90 every LNA bench converged at every corner with the held-midpoint elements (lna, trim, cmrr, noise, stability, lna_margin, lna_thd, extracted), and make crossings on revision 15e4ae9 at all four crossings. In the CI run of revision bd6ec0b, with the X wiring estimate, the trim check at slow, 50 C and 1.08 V converged from that third start, and hp_corner lay at 189.3 to 213.0 Hz over the twelve points; tests/test_trim.py drives the three starts with a stand-in simulator.
    * - DR-12
      - The whole-channel run cost 4.9 CPU s a simulated microsecond, so the CI run needs far more than 180 CPU minutes.
      - serious
      - The remaining 'timestep too small' stops were traced to Newton iterates of the kit's PSP models that diverge at the latches' regeneration and leave NaN, from which ngspice retries every smaller step. The channel and start-up benches continue after each stop from the saved state two clock periods earlier, with the co-simulated decimator replaying its inputs, and run damped trapezoidal integration at reltol 1e-3, which gives the gain within 0.003 dB of gear at reltol 1e-4 at a third of the cost (simulation time notes, Cause of the stops, Continuation after a stop).
-     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted and three elements a string (CI run of revision 940f816), within the 20 CPU minutes at slow. With five elements a string, hold switches and stacked sinks it takes 1427, 1383 and 1446 CPU seconds (CI run of revision 890fa90), above the 20 minutes, which is listed in signoff/pending (cpu_budget). .ci/run prints its wall time and total CPU time, and the README records both: 1667 s and 154.0 CPU minutes in the CI run of revision 890fa90.
+     - Channel bench: 1184, 1127 and 1112 CPU seconds at typical, slow and fast with the six LNA leaves extracted and three elements a string (CI run of revision 940f816), within the 20 CPU minutes at slow. With five elements a string, hold switches and stacked sinks it takes 1427, 1383 and 1446 CPU seconds (CI run of revision 890fa90), above the 20 minutes, and all six of its runs timed out on a shared machine (review of the drawn core, RV-1). Ending after nine words at 301.5 us, with the dummy node that bounds the step at the comparator's decisions, it took 671.7, 702.4 and 685.8 CPU seconds, within half of its 30-minute limit. .ci/run prints its wall time and total CPU time, and the README records both: 877 s and 66.4 CPU minutes in the CI run of revision bd6ec0b.
    * - DR-13
      - The channel gain was fitted over 0.85 periods on a decaying high-pass transient.
      - serious
-     - The tone starts at zero phase when SETTLE falls (80.9375 us), and benches/words.py fits sine, offset and the decay at the 200 Hz time constant over one whole period after the sinc3 fill, with the residual printed.
-     - tests/test_words.py: synthetic tones of known gain released at zero phase and at a peak, a factor of 2, a sign error and bad word files.
+     - The tone starts at zero phase when SETTLE falls (80.9375 us), and benches/words.py fits sine, offset, the decay at the 200 Hz time constant and, after DR-22, the decay at a 7 kHz upper edge over the nine words after the sinc3 fill, with the residual printed.
+     - tests/test_words.py: synthetic tones of known gain released at zero phase and at a peak, a factor of 2, a sign error and bad word files, and words typed out through the decimator's sinc3 (DR-22).
    * - DR-14
      - PR_BIASN was charged by 1 nA through 1.15 pF and needed 0.5 to 1 ms to start.
      - serious
@@ -126,7 +126,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The start-up measure counted a node still ramping at 1 mV/us as settled.
      - serious
      - benches/settle.py takes the final value over the last 20 us of each start and fails a node whose drift there exceeds the 10 mV band.
-     - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables. The integrator common modes are judged on their mean over 64 clocks, because they move 10 to 20 mV from clock to clock with the bitstream; tests of the mean give a known answer, a clock ripple that reads late unless averaged, a ramp that stays unsettled when averaged, and bad options that fail.
+     - tests/test_settle.py: the ramp of the review must not pass, an exponential of known time constant gives its settling time, worst node in both orders, bad tables. The integrator common modes are judged on their mean over 64 clocks, because they move 10 to 20 mV from clock to clock with the bitstream; tests of the mean give a known answer, a clock ripple that reads late unless averaged, a ramp that stays unsettled when averaged, and bad options that fail. Without the decimator's words, as in the start-up bench's blocks without a clock, the first valid word is taken 60 us after SETTLE falls; tests give its known answer at two delays and fail a word after the table's end, a delay that is not positive, and both options at once.
 
 Review of the drawn core
 ------------------------

@@ -105,14 +105,3 @@ def test_word_means_start_at_the_release():
     assert means == pytest.approx(0.6)
     with pytest.raises(channel.SimulationError):
         channel.word_means(times[:300], values[:300], release)
-
-
-def test_restart_deviation_takes_the_words_whose_span_holds_a_restart():
-    word = 64 * channel.PERIOD
-    pairs = [(141e-6 + index * word, deviation) for index, deviation in enumerate([1e-4, 2e-4, 9e-4, 3e-4, 4e-4])]
-    # a restart 1 us before the third word lies in the spans of the third, fourth and fifth
-    assert channel.restart_deviation(pairs, [pairs[2][0] - 1e-6]) == (3, pytest.approx(9e-4))
-    assert channel.restart_deviation(list(reversed(pairs)), [pairs[2][0] - 1e-6]) == (3, pytest.approx(9e-4))
-    # one after the last word is in no span, one long before the first neither
-    assert channel.restart_deviation(pairs, [pairs[-1][0] + 1e-6, 10e-6]) == (0, 0.0)
-    assert channel.restart_deviation(pairs, [pairs[0][0]])[0] == 3

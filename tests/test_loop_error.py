@@ -8,6 +8,9 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_error  # noqa: E402
 MV_PER_WORD = 1.2e3 / 2 ** 18
 
 
@@ -114,3 +117,23 @@ def test_lna_rows_must_cover_the_run(tmp_path):
     result = run(str(CASES / "loop_words.txt"), str(CASES / "loop_bits.txt"), "lna.txt", folder=tmp_path)
     assert result.returncode != 0
     assert "no LNA row" in result.stderr
+
+
+def test_restart_deviation_takes_the_words_whose_span_holds_a_restart():
+    period = 312.5e-9
+    word = 64 * period
+    pairs = [(141e-6 + index * word, deviation) for index, deviation in enumerate([1e-4, 2e-4, 9e-4, 3e-4, 4e-4])]
+    # a restart 1 us before the third word lies in the spans of the third, fourth and fifth
+    assert loop_error.restart_deviation(pairs, [pairs[2][0] - 1e-6], period) == (3, pytest.approx(9e-4))
+    assert loop_error.restart_deviation(list(reversed(pairs)), [pairs[2][0] - 1e-6], period) == (3, pytest.approx(9e-4))
+    # one after the last word is in no span, one long before the first neither
+    assert loop_error.restart_deviation(pairs, [pairs[-1][0] + 1e-6, 10e-6], period) == (0, 0.0)
+    assert loop_error.restart_deviation(pairs, [pairs[0][0]], period)[0] == 3
+
+
+def test_restart_figures_on_the_command_line():
+    clean = figures("loop_words.txt", "loop_bits.txt")
+    held = figures("loop_words.txt", "loop_bits.txt", "loop_lna.txt", "--restart", "150")
+    assert held["restart_words"] >= 1 and held["restart_loop_error_mv"] <= clean["loop_error_mv"] + 1e-9
+    assert figures("loop_words.txt", "loop_bits.txt", "loop_lna.txt", "--restart", "10")["restart_words"] == 0
+    assert "restart_words" not in clean

@@ -85,8 +85,8 @@ edge was tried on ten such words with 0.3 mV of added noise and scattered by 0.2
 0.05 dB with the fixed time constant. An edge far above the band, which leaves the upper
 edge's transient to the other terms, reads more than 0.1 dB low.
 
-The deck was run once to 541.5 us at typical outside CI, before the bench was shortened, and
-gave 39.993 dB over its 21 words, one whole tone period, and 39.945 dB over the first nine
+The deck was run once to 541.5 us at typical outside CI, before the bench was shortened
+(channel bench, revision 10e5011, extracted LNA leaves), and gave 39.993 dB over its 21 words, one whole tone period, and 39.945 dB over the first nine
 with this fit, so the short window reads 0.048 dB low (simulation time notes, Bench lengths).
 
 The corner differs between process corners (about 190 to 270 Hz at code 8). On a synthetic

@@ -322,7 +322,8 @@ nine with the fit of both decays (channel bench at typical, extracted LNA leaves
 CI on the revision before this change). The short window thus reads 0.048 dB below the full
 tone period. A first cut ended at 321.5 us after ten words, which gave 39.947 dB on the same
 run. At fast it took 736 CPU seconds in two continuations and gave 40.131 dB, but at slow it
-took 911 CPU seconds without a stop, above the 900 of the limit, so the bench now ends one
+took 911 CPU seconds without a stop (channel bench, signoff sim on the working tree before
+revision 4906852, with the 321.5 us stop, extracted LNA leaves), above the 900 of the limit, so the bench now ends one
 word earlier.
 
 In the CI run of revision bd6ec0b, with the dummy node of the decisions (Decisions at a
@@ -379,7 +380,8 @@ The rejected timepoints are therefore rejected on their truncation error, not on
 iteration limit, and KLU leaves the device evaluation, which is 86 % of the time, as it is.
 
 Loosening reltol to 2e-3 cut the Newton iterations of the slice by 16 % (19985 against 23867)
-and the whole run at slow from 913 to 706 CPU seconds, but that run ended with d_cosim's
+and the whole 321.5 us run at slow from 913 to 706 CPU seconds (channel bench, signoff sim on a
+copy of the same working tree, extracted LNA leaves), but that run ended with d_cosim's
 'time reversal' errors at two word strobes (260.94 and 320.94 us): ngspice rejected a
 timepoint after the co-simulated decimator had already advanced past it, so the decimator may
 have clocked an edge twice. The bench refuses such a run, and the deck keeps reltol 1e-3.

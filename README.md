@@ -44,7 +44,7 @@ The CI run of revision bd6ec0b (`.ci/run` on a clean clone with an empty HOME, 8
 |---|---|---|
 | channel | 30 | 671.7, 702.4, 685.8 |
 | startup (blocks without a clock, then the clocked modulator) | 10 | 45.8 + 89.5, 41.3 + 91.5, 73.6 + 81.3 |
-| lna (signoff sim outside CI, working tree of revision 4906852) | 15 | 523 for typ and fast together, 222 at slow |
+| lna (signoff sim outside CI on revision bd6ec0b, the whole command) | 15 | 214, 174, 217 |
 
 The CI run of revision 890fa90, with the channel bench at 541.5 us and the start-up bench on the whole channel, took 1667 s and 154.0 CPU minutes, of which the channel bench took 1427, 1383 and 1446 CPU seconds and the start-up bench 1085 to 1187.
 
