@@ -14,7 +14,7 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
 
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision bd6ec0b, with the six LNA leaves extracted, the channel bench ending after nine words and the start-up bench split into the blocks without a clock and the clocked modulator. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision bd2de0e, with the six LNA leaves extracted, the channel bench ending after nine words and the start-up bench split into the blocks without a clock and the clocked modulator. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
@@ -38,13 +38,13 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop, refuse any run whose log, replay or joined bit stream is not whole, and hold the step near 0.1 ns while the comparator regenerates, because longer steps turned or froze near-zero decisions (simulation time notes, Cause of the stops, Continuation after a stop and Decisions at a near-zero input). The channel bench's words stay within 0.42 mV of the ideal loop driven by the same run's LNA output at every corner. The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row held on revision 15e4ae9.
 
-The CI run of revision bd6ec0b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 877 s of wall time, 15 minutes, and 3986 s of CPU time, 66.4 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The channel's whole spec check took 787 s of wall time. Every bench run ends within half of its time limit in CPU time, the heavy ones as in the table, and the others as timed at slow with `signoff sim` outside CI on revision bd6ec0b: comparator 76 s (limit 4 minutes), lna_thd 41 s (10), trim at 50 C and 1.08 V 26 s (4), stability 10 s (4), lna_margin 10 s (3), lna_leakage, noise and lna_op 5 to 6 s (5, 5 and 1), and cmrr 78 s for its 30 samples, 2.6 s a run (1).
+The CI run of revision bd2de0e (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 794 s of wall time, 13 minutes, and 3508 s of CPU time, 58.5 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The channel's whole spec check took 705 s of wall time. The CI run of revision bd6ec0b, with the same benches and the same row figures, took 877 s and 66.4 CPU minutes, and its channel bench 671.7, 702.4 and 685.8 CPU seconds, so a bench's CPU time scatters by about 12 % between runs. Every bench run ends within half of its time limit in CPU time, the heavy ones as in the table, and the others as timed at slow with `signoff sim` outside CI on revision bd6ec0b: comparator 76 s (limit 4 minutes), lna_thd 41 s (10), trim at 50 C and 1.08 V 26 s (4), stability 10 s (4), lna_margin 10 s (3), lna_leakage, noise and lna_op 5 to 6 s (5, 5 and 1), and cmrr 78 s for its 30 samples, 2.6 s a run (1).
 
 | Bench | Limit (min) | CPU a run, typ, slow, fast (s) |
 |---|---|---|
-| channel | 30 | 671.7, 702.4, 685.8 |
-| startup (blocks without a clock, then the clocked modulator) | 10 | 45.8 + 89.5, 41.3 + 91.5, 73.6 + 81.3 |
-| lna (signoff sim outside CI on revision bd6ec0b, the whole command) | 15 | 214, 174, 217 |
+| channel (CI run of revision bd2de0e) | 30 | 600.8, 627.8, 603.4 |
+| startup (CI run of revision bd2de0e, blocks without a clock, then the clocked modulator) | 10 | 39.7 + 75.0, 34.8 + 75.7, 61.9 + 70.3 |
+| lna (signoff sim outside CI on revision bd2de0e, the whole command) | 15 | 214, 174, 217 |
 
 The CI run of revision 890fa90, with the channel bench at 541.5 us and the start-up bench on the whole channel, took 1667 s and 154.0 CPU minutes, of which the channel bench took 1427, 1383 and 1446 CPU seconds and the start-up bench 1085 to 1187.
 
