@@ -587,7 +587,7 @@ modulator's kT/C.
      - 25.0, 1.99
      - 26.3, 2.10
    * - lna_thd
-     - HD3 at 2 mV and 4 mV (dB)
+     - HD3 at 2 mV and 4 mV, trim code 8 (dB)
      - -57.79, -48.65
      - -56.45, -40.10
      - -52.75, -43.66
@@ -699,8 +699,9 @@ Distortion of the strings
    The HD3 at 2 mV scales with the strings' conductance: at slow, code 0
    gives -60.87 dB and code 15 -51.56 dB (the four-element deck with the
    code bits altered, run by hand). Five elements with 13 fingers give
-   -55.14 dB, which meets the row (lna_thd bench at slow, revision 15e4ae9
-   and the CI run of revision 5132172, extracted pseudo_res). A string's own cubic term falls
+   -55.14 dB, which meets the row at the bench's trim code 8 (lna_thd bench at slow, revision 15e4ae9
+   and the CI run of revision 5132172, extracted pseudo_res). At slow the
+   trim chooses code 11, and there the row fails. A string's own cubic term falls
    with the square of the element count, so the small gain shows that most
    of the HD3 at 2 mV comes through the strings from elsewhere, such as the
    curvature of the followers, and it grows with the corner. At 4 mV HD3 is

@@ -12,9 +12,19 @@ dilsig-spike is one recording channel of an implanted 16-channel cortical neural
         bias_gen: IBIAS -> mirrors for every OTA and hp_bias
 ```
 
+The user supplies the clock, the modulator references and one bias current, at the levels at which the project's benches run it:
+
+| Pin | Level | Why |
+|---|---|---|
+| IBIAS | 1 uA sunk from the pin | it reaches the drain of bias_gen's PMOS diode through the EN switch: a current pushed into the pin leaves every block unbiased, and a larger sink scales every bias current and the power with it |
+| VREFP, VREFN | 0.9 V and 0.3 V | the modulator's span of 0.6 V either way, the integrator swings and the words' gain assume them; the bit density is 0.5 + (OUTP - OUTN) / 1.2 V |
+| VCM | 0.6 V | the common mode of the LNA outputs and of both integrators |
+| CLK | 3.2 MHz, VSS to VDD | the modulator's phases and the decimator's clock; words come every 64 periods |
+| EN, TRIM[3:0] | static, VSS or VDD | EN high runs the channel; TRIM is the code that the trim procedure chooses |
+
 ## Results
 
-The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision bd2de0e, with the six LNA leaves extracted, the channel bench ending after nine words and the start-up bench split into the blocks without a clock and the clocked modulator. Noise figures are estimates from .noise plus the modulator's kT/C. The rows not met and the parts not built are listed in `signoff/pending`.
+The whole channel runs on transistors at every corner, with the decimator co-simulated in ngspice. The six leaves of the LNA core (lna_ota, level_shift, lna_caps, pseudo_res, hp_bias, settle_switch) are drawn by KLayout scripts in `layout/`, pass the kit's DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only); the modulator, clock and bias cells are still schematics. The schematic columns come from the CI run of revision 6d192c8, in which every cell was a schematic. The extracted columns come from the CI run of revision bd2de0e, with the six LNA leaves extracted, the channel bench ending after nine words and the start-up bench split into the blocks without a clock and the clocked modulator. Noise figures are estimates from .noise plus the modulator's kT/C. The lna_hd3 figures come from the lna_thd bench, which holds the trim code at 8 at every corner; at slow the trim chooses code 11, where HD3 at 2 mV is higher, because it grows with the code (LNA design notes, Distortion of the strings), and there the row fails. The rows not met and the parts not built are listed in `signoff/pending`.
 
 | Row | Limit | schematic typ | schematic slow | schematic fast | extracted typ | extracted slow | extracted fast |
 |---|---|---|---|---|---|---|---|
@@ -23,7 +33,7 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 | hp_corner (Hz, at 20 and 50 C, 1.08 and 1.32 V) | 100 to 400 | 200 to 208 (code 11) | search not finished | 164 to 284 (code 0), one point timed out | 191.2 to 211.6 (code 8) | 189.3 to 208.6 (code 11) | 203.4 to 213.0 (code 5) |
 | noise (uVrms) | 6 or less | 4.33 | 4.10 | 5.25 | 4.60 | 4.37 | 4.94 |
 | cmrr (dB, worst of 30 samples) | 50 or more | 55.1 | 55.3 | 50.9 | 63.14 | 62.59 | 62.71 |
-| lna_hd3 (dB, project row) | -55 or less at slow | | -56.45 | | | -55.23 | |
+| lna_hd3 (dB, project row, at trim code 8) | -55 or less at slow | | -56.45 | | | -55.23 | |
 | function_typ, function (dB) | 38 to 41 | 39.64 | 39.53 | 39.85 | 39.96 | 39.79 | 40.14 |
 | loop_error (mV, project row) | 3 or less | | | | 0.42 | 0.28 | 0.39 |
 | power (uW) | 70 or less (typ) | 45.42 | | | 45.06 | | |
