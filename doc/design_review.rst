@@ -16,7 +16,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - A pseudo-resistor stack with one fixed gate voltage is one long device. At 2 mV and 1 kHz the corner seen by the tone moves to 660 to 950 Hz at slow and HD3 reaches -19 to -27 dB.
      - fatal
      - Balanced element (pseudo_res) whose gates and well follow its own midpoint through a level shift biased from the replica current.
-     - lna_thd bench at slow, held by the project's row lna_hd3: HD3 -56.45 dB at 2 mV at trim code 8 (lna_thd bench, slow, schematic). The row fails at code 11, the code trimmed at slow. The model's SNDR from the element's I-V is not built yet and is listed in signoff/pending.
+     - lna_thd bench at slow, held by the project's row lna_hd3: HD3 -56.45 dB at 2 mV at trim code 8 (lna_thd bench, slow, schematic). The row fails at code 11, the code trimmed at slow (LNA design notes, Distortion of the strings). The model's SNDR from the element's I-V is not built yet and is listed in signoff/pending.
    * - DR-2
      - Integrator 1's switched input loads each LNA output with 12.5 MOhm, and an .ac bench cannot see it, so the gain reads high.
      - fatal
@@ -61,7 +61,7 @@ The plan of the channel was reviewed before any design work, by reading and by h
      - One midpoint-referenced element per side gives HD3 of about -44 dB at 100 mV, short of the -50 dB that the SNDR budget needs.
      - serious
      - Balanced elements in series per side, each with its own midpoint and level shift: three at first, five since the replica runs at three times the element's density (LNA design notes, Distortion of the strings).
-     - lna_thd bench at slow, row lna_hd3 at trim code 8 (-56.45 dB at 2 mV with three elements before that change, schematic; -55.14 dB with five elements, extracted pseudo_res). The row fails at code 11, the code trimmed at slow. The SNDR row waits for the model and is listed in signoff/pending.
+     - lna_thd bench at slow, row lna_hd3 at trim code 8 (-56.45 dB at 2 mV with three elements before that change, schematic; -55.14 dB with five elements, extracted pseudo_res). The row fails at code 11, the code trimmed at slow (LNA design notes, Distortion of the strings). The SNDR row waits for the model and is listed in signoff/pending.
 
 Review of the first whole-channel run
 -------------------------------------
@@ -81,7 +81,7 @@ Figures are from the schematic, made by ``signoff sim signoff/channel.toml BENCH
      - The LNA outputs sat at the input common mode, so the folded cascode clipped at 2 mV and the channel gave 36.7 dB.
      - fatal
      - Outputs at VCM by an NMOS-input CMFB, X set by lv NMOS followers (level_shift) that give LSP and LSN, strings and SETTLE switches from each X to the opposite follower.
-     - lna bench prints the output levels (0.596 to 0.600 V) and the X guard (1.7 to 2.6 mV) at every corner. lna_thd at slow gives -56.45 dB at 2 mV at trim code 8 (row lna_hd3), and the row fails at code 11, the code trimmed at slow. The channel bench gives 39.64, 39.53 and 39.85 dB at typical, slow and fast (rows function_typ and function).
+     - lna bench prints the output levels (0.596 to 0.600 V) and the X guard (1.7 to 2.6 mV) at every corner. lna_thd at slow gives -56.45 dB at 2 mV at trim code 8 (row lna_hd3), and the row fails at code 11, the code trimmed at slow (LNA design notes, Distortion of the strings). The channel bench gives 39.64, 39.53 and 39.85 dB at typical, slow and fast (rows function_typ and function).
    * - DR-10
      - Narrow-diode cascode bias and lv PMOS CMFB pairs leave saturation with the outputs 0.2 V above VCM.
      - serious

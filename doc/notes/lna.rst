@@ -701,7 +701,10 @@ Distortion of the strings
    code bits altered, run by hand). Five elements with 13 fingers give
    -55.14 dB, which meets the row at the bench's trim code 8 (lna_thd bench at slow, revision 15e4ae9
    and the CI run of revision 5132172, extracted pseudo_res). At slow the
-   trim chooses code 11, and there the row fails. A string's own cubic term falls
+   trim chooses code 11, and there the row fails (a measurement of the
+   extracted LNA leaves at slow and code 11 with a deck outside the
+   project's benches, not committed; no bench of the project runs lna_thd
+   at code 11). A string's own cubic term falls
    with the square of the element count, so the small gain shows that most
    of the HD3 at 2 mV comes through the strings from elsewhere, such as the
    curvature of the followers, and it grows with the corner. At 4 mV HD3 is

@@ -48,12 +48,12 @@ The whole channel runs on transistors at every corner, with the decimator co-sim
 
 The channel and start-up runs stop with 'timestep too small' at clock edges, where a Newton iterate of the kit's PSP models diverges and leaves NaN behind; both benches continue from the saved state two clock periods before each stop, refuse any run whose log, replay or joined bit stream is not whole, and hold the step near 0.1 ns while the comparator regenerates, because longer steps turned or froze near-zero decisions (simulation time notes, Cause of the stops, Continuation after a stop and Decisions at a near-zero input). The channel bench's words stay within 0.42 mV of the ideal loop driven by the same run's LNA output at every corner. The layout notes give each drawn leaf's own rows, DRC and LVS results, and `make rules` runs the project's own substrate-tie and wide-metal checks on every drawn leaf. `make crossings` runs each block's shortest bench at the crossings of the ranges outside CI (crossings notes), where every row held on revision 15e4ae9.
 
-The CI run of revision bd2de0e (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 794 s of wall time, 13 minutes, and 3508 s of CPU time, 58.5 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The channel's whole spec check took 705 s of wall time. The CI run of revision bd6ec0b, with the same benches and the same row figures, took 877 s and 66.4 CPU minutes, and its channel bench 671.7, 702.4 and 685.8 CPU seconds, so a bench's CPU time scatters by about 12 % between runs. Every bench run ends within half of its time limit in CPU time, the heavy ones as in the table, and the others as timed at slow with `signoff sim` outside CI on revision bd6ec0b: comparator 76 s (limit 4 minutes), lna_thd 41 s (10), trim at 50 C and 1.08 V 26 s (4), stability 10 s (4), lna_margin 10 s (3), lna_leakage, noise and lna_op 5 to 6 s (5, 5 and 1), and cmrr 78 s for its 30 samples, 2.6 s a run (1).
+The CI run of revision 165feeb (`.ci/run` on a clean clone with an empty HOME, 8 cores), whose benches and row figures equal those of revision bd2de0e, took 930 s of wall time, 15.5 minutes, and 3884 s of CPU time, 64.7 CPU minutes, and ended with SIGNOFF OPEN for the channel, 20 of its 27 items passed (the seven open ones are the parts not built yet), and SIGNOFF PASS for each of the six drawn leaves. The channel's whole spec check took 821 s of wall time. The CI runs of revisions bd2de0e and bd6ec0b, with the same benches, took 794 and 877 s and 58.5 and 66.4 CPU minutes, and their channel bench 600.8 to 627.8 and 671.7 to 702.4 CPU seconds, so a bench's CPU time scatters by about 20 % between runs. Every bench run ends within half of its time limit in CPU time, the heavy ones as in the table, and the others as timed at slow with `signoff sim` outside CI on revision bd6ec0b: comparator 76 s (limit 4 minutes), lna_thd 41 s (10), trim at 50 C and 1.08 V 26 s (4), stability 10 s (4), lna_margin 10 s (3), lna_leakage, noise and lna_op 5 to 6 s (5, 5 and 1), and cmrr 78 s for its 30 samples, 2.6 s a run (1).
 
 | Bench | Limit (min) | CPU a run, typ, slow, fast (s) |
 |---|---|---|
-| channel (CI run of revision bd2de0e) | 30 | 600.8, 627.8, 603.4 |
-| startup (CI run of revision bd2de0e, blocks without a clock, then the clocked modulator) | 10 | 39.7 + 75.0, 34.8 + 75.7, 61.9 + 70.3 |
+| channel (CI run of revision 165feeb) | 30 | 696.6, 728.5, 696.2 |
+| startup (CI run of revision 165feeb, blocks without a clock, then the clocked modulator) | 10 | 38.9 + 72.2, 36.1 + 77.8, 58.9 + 66.5 |
 | lna (signoff sim outside CI on revision bd2de0e, the whole command) | 15 | 214, 174, 217 |
 
 The CI run of revision 890fa90, with the channel bench at 541.5 us and the start-up bench on the whole channel, took 1667 s and 154.0 CPU minutes, of which the channel bench took 1427, 1383 and 1446 CPU seconds and the start-up bench 1085 to 1187.
